@@ -1,0 +1,1 @@
+"""Minimax sizing of the ibahold OTA and boosted switch."""

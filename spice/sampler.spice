@@ -1,0 +1,32 @@
+* Bottom-plate sampling network
+
+.subckt sampler vb x vout vcm vcmf p1e p1eb vdd vss
+
+* sampling capacitor, top plate on x
+xcs1 x vb sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF unit, four make Cs = 2 pF for kT/C
+xcs2 x vb sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcs3 x vb sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcs4 x vb sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+* auto-zero switch
+* A transmission gate is used because at ss_cold and 1.62 V an NMOS alone has 0.3 V of overdrive at x.
+xmaz1 x p1e vout vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ track-loop pole above three times crossover
+xmaz2 x p1eb vout vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cancels part of the NMOS charge
+
+* common-mode filter, about 200 kohm and 5 pF
+xrf1 vcm rf1 vss sky130_fd_pr__res_high_po_0p35 l=50
+xrf2 rf1 rf2 vss sky130_fd_pr__res_high_po_0p35 l=50
+xrf3 rf2 rf3 vss sky130_fd_pr__res_high_po_0p35 l=50
+xrf4 rf3 vcmf vss sky130_fd_pr__res_high_po_0p35 l=50
+xcf1 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF units, five for 5 pF
+xcf2 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcf3 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcf4 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcf5 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* estimated wire loads
+cwx x vss 20f
+cwvb vb vss 30f
+cwvout vout vss 20f
+
+.ends sampler
