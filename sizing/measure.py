@@ -9,15 +9,15 @@ class MeasureError(ValueError):
     """A waveform or data file that cannot give the figure asked for."""
 
 
-def read_wrdata(path):
+def read_wrdata(path, min_rows=2):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
             lines = [line for line in handle.read().splitlines() if line.strip()]
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}") from error
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two data rows")
+    if len(lines) < 1 + min_rows:
+        raise MeasureError(f"{path}: fewer than {min_rows} data rows")
     names = lines[0].split()
     rows = []
     for number, line in enumerate(lines[1:], start=2):
@@ -185,3 +185,28 @@ def settle_time(time, signal, tolerance, start):
     if time[last + 1] > time[-1] - 0.1 * (time[-1] - start):
         raise MeasureError("the signal settles too close to the end of the record to be judged")
     return max(0.0, float(time[last + 1]) - start)
+
+
+def undershoot(time, signal, step_time):
+    """Largest swing past the final value, as a share of the peak disturbance after a step."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    after = time > step_time
+    if np.count_nonzero(after) < 10:
+        raise MeasureError("too few points after the step")
+    deviation = signal[after] - signal[-1]
+    peak_index = int(np.argmax(np.abs(deviation)))
+    peak = deviation[peak_index]
+    if abs(peak) == 0:
+        raise MeasureError("the step left no response")
+    past = -deviation[peak_index:] * np.sign(peak)
+    return max(0.0, float(np.max(past)) / abs(peak))
+
+
+def margin_from_overshoot(overshoot):
+    """Phase margin of the two-pole loop whose closed-loop step overshoots by this share."""
+    if not 0 < overshoot < 1:
+        raise MeasureError("overshoot must lie between 0 and 1")
+    log = math.log(overshoot)
+    zeta = -log / math.sqrt(math.pi**2 + log**2)
+    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta**4) - 2 * zeta**2)))

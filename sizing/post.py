@@ -27,31 +27,71 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def loop_margin(path):
-    """Phase margin and crossover of one Middlebrook probe record."""
-    names, columns = measure.read_wrdata(path)
-    get = lambda name: measure.column(columns, name, path)
-    v_driver = get("vdr") + 1j * get("vdi")
-    v_load = get("vlr") + 1j * get("vli")
-    i_probe = get("ipr") + 1j * get("ipi")
-    tv, ti = measure.injection_ratios(v_driver, v_load, i_probe)
-    gain = measure.middlebrook(tv, ti)
-    return measure.phase_margin(get("frequency"), gain)
+def loop_margin(folder, tag):
+    """Phase margin and crossover of one Middlebrook probe pair of records."""
+    path_v, path_i = folder / f"loop_v_{tag}.dat", folder / f"loop_i_{tag}.dat"
+    _, run_v = measure.read_wrdata(path_v)
+    _, run_i = measure.read_wrdata(path_i)
+    freq = measure.column(run_v, "frequency", path_v)
+    if not np.array_equal(freq, measure.column(run_i, "frequency", path_i)):
+        raise MeasureError(f"{path_v} and {path_i} have different frequencies")
+    get_v = lambda name: measure.column(run_v, name, path_v)
+    get_i = lambda name: measure.column(run_i, name, path_i)
+    tv, ti = measure.injection_ratios(
+        get_v("vdr") + 1j * get_v("vdi"),
+        get_v("vlr") + 1j * get_v("vli"),
+        get_i("ipr") + 1j * get_i("ipi"),
+    )
+    return measure.phase_margin(freq, measure.middlebrook(tv, ti))
+
+
+def check_switches_on(folder, tag, minimum):
+    """Refuse an operating point whose boosted switch is off."""
+    path = folder / f"op_{tag}.dat"
+    names, columns = measure.read_wrdata(path, min_rows=1)
+    gates = [name for name in names if name.startswith("gate_")]
+    if not gates:
+        raise MeasureError(f"{path}: no boosted-gate voltage")
+    for name in gates:
+        value = float(columns[name][0])
+        print(f"{name}_{tag.replace('.', 'p')} = {value:.6g}")
+        if value < minimum:
+            raise MeasureError(f"{path}: {name} is {value:.3g} V, so the switch is off at the operating point")
 
 
 def post_loop(args):
     folder = run_dir(args)
-    margin, crossover = loop_margin(folder / "loop_track.dat")
+    check_switches_on(folder, "track", args.gate_min)
+    margin, crossover = loop_margin(folder, "track")
     emit("pm_track_deg", margin)
     emit("ugf_track_mhz", crossover / 1e6)
+    step_margin("track", folder / "step_track.dat")
     worst = None
     for level in args.levels:
-        margin, crossover = loop_margin(folder / f"loop_hold_{level}.dat")
-        print(f"pm_hold_{level}_deg = {margin:.6g}")
+        check_switches_on(folder, f"hold_{level}", args.gate_min)
+        margin, crossover = loop_margin(folder, f"hold_{level}")
+        print(f"pm_hold_{level.replace('.', 'p')}_deg = {margin:.6g}")
         if worst is None or margin < worst[0]:
             worst = (margin, crossover)
     emit("pm_hold_deg", worst[0])
     emit("ugf_hold_mhz", worst[1] / 1e6)
+    step_margin("hold", folder / "step_hold.dat")
+
+
+def step_margin(tag, path):
+    """Overshoot of the loop's response to a step injected at the probe."""
+    _, columns = measure.read_wrdata(path)
+    time = measure.column(columns, "time", path)
+    output = measure.column(columns, "vout", path)
+    overshoot = measure.undershoot(time, output, args_step_time(time))
+    print(f"overshoot_{tag}_pct = {overshoot * 100:.4g}")
+    if overshoot > 1e-4:
+        print(f"pm_step_{tag}_deg = {measure.margin_from_overshoot(overshoot):.4g}")
+
+
+def args_step_time(time):
+    """The probe's step stands at a quarter of the record."""
+    return time[0] + 0.25 * (time[-1] - time[0])
 
 
 def transient(folder, name):
@@ -168,7 +208,8 @@ def parser():
     kinds = top.add_subparsers(dest="kind", required=True)
 
     loop = kinds.add_parser("loop")
-    loop.add_argument("--levels", nargs="+", default=["0p40", "0p85", "1p20"])
+    loop.add_argument("--levels", nargs="+", default=["0.4", "0.85", "1.2"])
+    loop.add_argument("--gate-min", type=float, default=1.0)
     loop.set_defaults(run=post_loop)
 
     settle = kinds.add_parser("settle")

@@ -13,16 +13,16 @@ xcs4 x vb sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xmaz1 x p1e vout vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ track-loop pole above three times crossover
 xmaz2 x p1eb vout vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cancels part of the NMOS charge
 
-* common-mode filter, about 200 kohm and 5 pF
+* common-mode filter, about 200 kohm and 20 pF
 xrf1 vcm rf1 vss sky130_fd_pr__res_high_po_0p35 l=50
 xrf2 rf1 rf2 vss sky130_fd_pr__res_high_po_0p35 l=50
 xrf3 rf2 rf3 vss sky130_fd_pr__res_high_po_0p35 l=50
 xrf4 rf3 vcmf vss sky130_fd_pr__res_high_po_0p35 l=50
-xcf1 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF units, five for 5 pF
-xcf2 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcf3 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcf4 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcf5 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcf1 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 $ 4 pF units, five for 20 pF against input-pair kickback
+xcf2 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+xcf3 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+xcf4 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+xcf5 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 
 * estimated wire loads
 cwx x vss 20f

@@ -148,3 +148,24 @@ def test_settle_time_refuses_an_unsettled_record():
 def test_bad_data_files_fail(case):
     with pytest.raises(MeasureError):
         measure.read_wrdata(CASES / case)
+
+
+def test_margin_from_overshoot_of_a_known_damping():
+    # zeta = 0.5 overshoots by 16.3 % and has a phase margin of 51.8 degrees
+    overshoot = math.exp(-math.pi * 0.5 / math.sqrt(0.75))
+    assert overshoot == pytest.approx(0.163, abs=0.001)
+    assert measure.margin_from_overshoot(overshoot) == pytest.approx(51.8, abs=0.1)
+    with pytest.raises(MeasureError):
+        measure.margin_from_overshoot(0.0)
+
+
+def test_undershoot_of_a_ringing_step():
+    time = np.linspace(0, 400e-9, 40001)
+    zeta, natural = 0.5, 2 * math.pi * 30e6
+    after = np.clip(time - 100e-9, 0, None)
+    damped = natural * math.sqrt(1 - zeta**2)
+    decay = np.exp(-zeta * natural * after) * (np.cos(damped * after) + zeta / math.sqrt(1 - zeta**2) * np.sin(damped * after))
+    signal = np.where(time > 100e-9, 0.01 * decay, 0.0)
+    assert measure.undershoot(time, signal, 100e-9) == pytest.approx(0.163, abs=0.003)
+    with pytest.raises(MeasureError):
+        measure.undershoot(time, np.zeros_like(time), 100e-9)

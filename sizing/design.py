@@ -1,0 +1,137 @@
+"""Design variables and netlist rewriting"""
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICE = ROOT / "spice"
+LEAVES = ["bootswitch", "sampler", "ota", "bias", "phases"]
+
+
+@dataclass(frozen=True)
+class Variable:
+    name: str
+    cell: str
+    devices: tuple
+    key: str
+    low: float
+    high: float
+
+    def value(self, unit):
+        """Size at a point of the unit interval, on a log scale."""
+        unit = min(1.0, max(0.0, float(unit)))
+        return self.low * (self.high / self.low) ** unit
+
+    def unit(self, value):
+        """Inverse of value(), clipped to the interval."""
+        share = math.log(value / self.low) / math.log(self.high / self.low)
+        return min(1.0, max(0.0, share))
+
+
+VARIABLES = [
+    Variable("pair_w", "ota", ("xm1", "xm2"), "w", 64, 256),
+    Variable("pair_l", "ota", ("xm1", "xm2"), "l", 0.5, 2),
+    Variable("mirror_w", "ota", ("xm3", "xm4"), "w", 24, 120),
+    Variable("tail_w", "ota", ("xm5",), "w", 400, 560),
+    Variable("stage_w", "ota", ("xm7",), "w", 144, 720),
+    Variable("load_w", "ota", ("xm8",), "w", 520, 728),
+    Variable("cc_side", "ota", ("xcc",), "side", 42, 58),
+    Variable("rz_l", "ota", ("xrz1", "xrz2", "xrz3", "xrz4"), "l", 0.5, 3),
+    Variable("switch_w", "bootswitch", ("xswitch",), "w", 6, 24),
+    Variable("boot_side", "bootswitch", ("xboot",), "side", 12, 24),
+]
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class DesignError(ValueError):
+    """A netlist that does not hold the device or parameter asked for."""
+
+
+def read_cells(folder=SPICE):
+    cells = {}
+    for name in LEAVES:
+        path = Path(folder) / f"{name}.spice"
+        if not path.is_file():
+            raise DesignError(f"missing block netlist {path}")
+        cells[name] = path.read_text()
+    return cells
+
+
+def _parameter(line, key):
+    match = re.search(rf"\b{key}=({NUMBER})", line)
+    return float(match.group(1)) if match else None
+
+
+def _set(line, key, value):
+    text = f"{value:.6g}"
+    new, count = re.subn(rf"\b{key}={NUMBER}", f"{key}={text}", line, count=1)
+    if count != 1:
+        raise DesignError(f"no {key}= on line: {line.strip()}")
+    return new
+
+
+def junctions(width, fingers):
+    """Drain and source areas and perimeters of a multi-finger device."""
+    finger = width / fingers
+    shared = math.ceil(fingers / 2)
+    area = round(shared * finger * 0.29, 4)
+    perimeter = round(2 * shared * (finger + 0.29), 4)
+    return area, perimeter
+
+
+def rewrite(text, device, key, value):
+    """Set one parameter of one device line, keeping junctions consistent."""
+    lines = text.splitlines(keepends=True)
+    found = 0
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if not fields or fields[0].lower() != device:
+            continue
+        found += 1
+        if key == "side":
+            line = _set(_set(line, "w", value), "l", value)
+        elif key == "w":
+            fingers = int(_parameter(line, "nf") or 1)
+            value = round(value / (0.01 * fingers)) * 0.01 * fingers
+            area, perimeter = junctions(value, fingers)
+            line = _set(line, "w", value)
+            for name, number in (("ad", area), ("as", area), ("pd", perimeter), ("ps", perimeter)):
+                line = _set(line, name, number)
+        else:
+            line = _set(line, key, round(value, 2))
+        lines[index] = line
+    if found != 1:
+        raise DesignError(f"device {device} appears {found} times, expected once")
+    return "".join(lines)
+
+
+def apply(cells, values):
+    """Block netlists with the variables set; `values` maps names to sizes."""
+    cells = dict(cells)
+    for variable in VARIABLES:
+        if variable.name not in values:
+            continue
+        for device in variable.devices:
+            cells[variable.cell] = rewrite(cells[variable.cell], device, variable.key, values[variable.name])
+    return cells
+
+
+def current(cells):
+    """Sizes that the netlists hold now."""
+    values = {}
+    for variable in VARIABLES:
+        text = cells[variable.cell]
+        device = variable.devices[0]
+        line = next((line for line in text.splitlines() if line.split()[:1] == [device]), None)
+        if line is None:
+            raise DesignError(f"device {device} is not in {variable.cell}")
+        values[variable.name] = _parameter(line, "w" if variable.key == "side" else variable.key)
+    return values
+
+
+def write_back(cells, folder=SPICE):
+    for name in {variable.cell for variable in VARIABLES}:
+        (Path(folder) / f"{name}.spice").write_text(cells[name])

@@ -1,0 +1,52 @@
+from pathlib import Path
+
+import pytest
+
+from sizing import design
+
+CASE = (Path(__file__).parent / "cases" / "two_devices.spice").read_text()
+
+
+def line_of(text, device):
+    return next(line for line in text.splitlines() if line.split()[:1] == [device])
+
+
+def test_width_keeps_junctions_consistent():
+    text = design.rewrite(CASE, "xm1", "w", 96)
+    line = line_of(text, "xm1")
+    assert "w=96 " in line and "nf=16" in line
+    assert "ad=13.92 " in line and "pd=100.64 " in line
+    assert line.endswith("$ pair")
+    assert line_of(text, "xm10") == line_of(CASE, "xm10")
+
+
+def test_width_snaps_to_the_finger_grid():
+    line = line_of(design.rewrite(CASE, "xm1", "w", 100.013), "xm1")
+    assert "w=100 " in line
+
+
+def test_length_changes_only_its_device():
+    text = design.rewrite(CASE, "xm10", "l", 0.75)
+    assert "l=0.75 " in line_of(text, "xm10")
+    assert "l=1 " in line_of(text, "xm1")
+
+
+def test_missing_or_repeated_device_fails():
+    with pytest.raises(design.DesignError, match="0 times"):
+        design.rewrite(CASE, "xm7", "w", 10)
+    with pytest.raises(design.DesignError, match="2 times"):
+        design.rewrite(CASE, "xcc", "side", 40)
+
+
+def test_missing_parameter_fails():
+    with pytest.raises(design.DesignError):
+        design.rewrite(CASE, "xm10", "mult", 2)
+
+
+def test_unit_interval_round_trip():
+    variable = design.Variable("pair_w", "ota", ("xm1",), "w", 64, 256)
+    assert variable.value(0) == pytest.approx(64)
+    assert variable.value(1) == pytest.approx(256)
+    assert variable.value(0.5) == pytest.approx(128)
+    assert variable.unit(128) == pytest.approx(0.5)
+    assert variable.value(2) == pytest.approx(256)

@@ -1,0 +1,109 @@
+import math
+
+import numpy as np
+import pytest
+
+from sizing import post
+
+VDD = 1.8
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def function_record(offset_fast, offset_slow, memory):
+    """Held values equal the input plus a mode offset, plus `memory` after a jump from 1.2 V."""
+    plan = [(200e-9, True, level) for level in (0.4, 0.8, 1.2, 0.8)]
+    plan += [(1000e-9, False, level) for level in (0.4, 0.8, 1.2, 0.8)]
+    time = np.arange(0, sum(period for period, _, _ in plan) + 1e-9, 0.5e-9)
+    clock, vin, vout, speed = (np.zeros_like(time) for _ in range(4))
+    start, previous = 0.0, 0.4
+    for period, fast, level in plan:
+        inside = (time >= start) & (time < start + period)
+        track = inside & (time < start + period / 2)
+        clock[track] = VDD
+        vin[inside] = level
+        speed[inside] = VDD if fast else 0.0
+        held = level + (offset_fast if fast else offset_slow) + (memory if previous == 1.2 else 0.0)
+        vout[inside & ~track] = held
+        vout[track] = level
+        start, previous = start + period, level
+    return {"time": time, "vout": vout, "clk": clock, "vdd": np.full_like(time, VDD), "vin": vin, "speed": speed}
+
+
+def test_function_figures(tmp_path, capsys):
+    write(tmp_path / "function.dat", function_record(2e-3, -5e-3, 0.3e-3))
+    assert post.main(["--dir", str(tmp_path), "function"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["error_fast_mv"]) == pytest.approx(2.3, abs=1e-6)
+    assert float(printed["error_slow_mv"]) == pytest.approx(5.0, abs=0.31)
+    assert float(printed["error_mv"]) == pytest.approx(5.0, abs=0.31)
+    assert float(printed["memory_mv"]) == pytest.approx(0.3, abs=1e-6)
+
+
+def test_function_needs_both_modes(tmp_path, capsys):
+    record = function_record(0, 0, 0)
+    record["speed"] = np.full_like(record["time"], VDD)
+    write(tmp_path / "function.dat", record)
+    assert post.main(["--dir", str(tmp_path), "function"]) == 1
+    assert "error" in capsys.readouterr().err
+
+
+def loop_files(folder, tag, dc_gain, poles, gate=1.8):
+    freq = np.logspace(0, 10, 1001)
+    s = 2j * math.pi * freq
+    gain = dc_gain * np.ones_like(s)
+    for pole in poles:
+        gain = gain / (1 + s / (2 * math.pi * pole))
+    # an ideal driver into a high-impedance load: Tv is the loop gain, Ti is very large
+    v_load = 1 / (1 + gain)
+    v_driver = v_load - 1
+    i_probe = np.full_like(s, 1 - 1e-9)
+    write(folder / f"loop_v_{tag}.dat", {"frequency": freq, "vdr": v_driver.real, "vdi": v_driver.imag,
+                                        "vlr": v_load.real, "vli": v_load.imag})
+    write(folder / f"loop_i_{tag}.dat", {"frequency": freq, "ipr": i_probe.real, "ipi": i_probe.imag})
+    with open(folder / f"op_{tag}.dat", "w") as handle:
+        handle.write(f"gate_v vout_v\n{gate} 0.6\n")
+
+
+def step_file(path, overshoot):
+    time = np.linspace(0, 400e-9, 4001)
+    after = np.clip(time - 100e-9, 0, None)
+    response = np.where(time > 100e-9, 0.01 * (1 - (1 + overshoot) * (1 - np.exp(-after / 5e-9))), 0)
+    response = np.where(time > 100e-9, response + overshoot * 0.01 * (1 - np.exp(-after / 40e-9)), 0)
+    write(path, {"time": time, "vout": 0.6 + response})
+
+
+def loop_folder(folder, hold_gate=1.8):
+    loop_files(folder, "track", 1e4, [1e3, 30e6])
+    loop_files(folder, "hold_0.4", 1e4, [1e3, 60e6], hold_gate)
+    loop_files(folder, "hold_0.85", 1e4, [1e3, 20e6], hold_gate)
+    loop_files(folder, "hold_1.2", 1e4, [1e3, 90e6], hold_gate)
+    step_file(folder / "step_track.dat", 0.05)
+    step_file(folder / "step_hold.dat", 0.01)
+
+
+def test_loop_reports_the_worst_hold_level(tmp_path, capsys):
+    loop_folder(tmp_path)
+    assert post.main(["--dir", str(tmp_path), "loop"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["pm_hold_deg"]) == pytest.approx(float(printed["pm_hold_0p85_deg"]))
+    assert float(printed["pm_hold_deg"]) < float(printed["pm_hold_0p4_deg"])
+    assert float(printed["pm_track_deg"]) < float(printed["pm_hold_1p2_deg"])
+
+
+def test_loop_refuses_a_switch_that_is_off(tmp_path, capsys):
+    loop_folder(tmp_path, hold_gate=0.2)
+    assert post.main(["--dir", str(tmp_path), "loop"]) == 1
+    assert "switch is off" in capsys.readouterr().err
+
+
+def test_missing_data_fails(tmp_path, capsys):
+    assert post.main(["--dir", str(tmp_path), "settle", "--early-ns", "80", "--late-ns", "2000"]) == 1
+    assert "error" in capsys.readouterr().err
