@@ -69,4 +69,7 @@ xsense_vt start_low vt_ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 
 xkick_gm gm_pgate start gm_ngate vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkick_vt vt_drive start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vt_drive low, which turns xvt_follow on hard
 
+* estimated wire load to the OTA
+cwibias ibias vss 10f
+
 .ends bias

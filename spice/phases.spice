@@ -52,4 +52,12 @@ xmn2 p2b l2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4
 xmo1 p2 p2b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmo2 p2 p2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* estimated wire loads to the switches
+cwp1 p1 vss 15f
+cwp1b p1b vss 15f
+cwp2 p2 vss 15f
+cwp2b p2b vss 15f
+cwp1e p1e vss 10f
+cwp1eb p1eb vss 10f
+
 .ends phases

@@ -1,0 +1,43 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix. Figures name the run that showed them. All runs are schematic simulations.
+
+Slow-mode settling spoiled by common-mode kickback
+--------------------------------------------------
+
+``settle_slow`` read 0.70 mV at tt against 0.5 mV (``signoff sim signoff/ibahold.toml settle_slow --corner tt``), and ``droop`` read 0.15 mV at tt. The held output drifted for the whole 2 us hold. A probe of the inner nodes showed vcmf pulled 13 mV low while X swings away from the common mode at the start of hold. The input pair couples the tail step into its other gate, and the 200 kohm and 5 pF filter then recovers with a 1 us time constant, so X and the output follow the recovery.
+
+The filter capacitor was raised to 20 pF with the resistor unchanged. The kick is four times smaller and recovers with a 4 us time constant, so it barely moves between the early and the late reading. ``settle_slow`` fell to 0.042 mV, ``settle_fast`` to 0.076 mV and ``droop`` at tt to 0.072 mV in the same runs. The larger capacitor also makes the vcm noise more strongly correlated between track and hold.
+
+Slow-mode track margin of the OTA
+---------------------------------
+
+With one nulling resistor sized for fast mode, the slow-mode track margin was 49.7 degrees at ff_hot, because gm7 falls fivefold and the zero moves into the right half plane. About 680 ohm of res_high_po is now in series with the nulling resistor and is shorted by an lvt switch on ``fast``. The block check gave 57.6 degrees at ff_hot in slow mode.
+
+Poly resistor multiplier ignored
+--------------------------------
+
+The kit's ``res_high_po_0p35`` wrapper passes ``mult`` to an inner device that ignores it. One instance with ``mult=4`` measured 1958 ohm, the same as ``mult=1``. Parallel resistors are therefore separate instances (``xrz1`` to ``xrz4``).
+
+Bias current at ss_cold
+-----------------------
+
+A single constant-gm core on pfet_01v8_lvt gave 63 percent of its typical current at ss_cold, which would cut the slew rate below 30 V/us. A second core, whose current is a threshold voltage over a poly resistor, runs the other way with temperature. Summing the two 1:1 gave 85 percent at ss_cold and 111 percent at ff_hot. The threshold core oscillated at tt until a 0.8 pF capacitor was placed on ``vt_drive`` to make it the dominant pole.
+
+Boosted switch stress
+---------------------
+
+In the textbook form, the clamp that discharges the boosted gate to ground saw more than vdd at the falling clock edge, and the bootstrap capacitor's bottom plate fell to -0.45 V at turn-on. The gate is now dumped onto the bottom plate through an NMOS driven from the gate of the PMOS that passes the top plate. The bottom-plate pull-down is driven through a two-inverter delay from ``clkb``. The three NMOS devices that carry the boosted gate have their body on the bottom plate, so the layout must place them in an isolated p-well over a deep n-well tied to vdd. That junction capacitance is not in the schematic.
+
+Still open: at the clock edges the input, follow and discharge devices see up to 0.17 V above vdd for less than 0.5 ns (ss_cold, block check of the switch). A stronger pull-down halves the excess but slows turn-off at ss_cold beyond 1 ns.
+
+Settling bench hold too short
+-----------------------------
+
+The first ``settle_fast`` deck held for exactly 2 us, so the reading 2 us into the hold fell on the next rising clock edge, and the post script refused the record. The hold now lasts 2.05 us.
+
+Loop bench control variables
+----------------------------
+
+In the loop deck a vector made after ``op`` is lost once an AC analysis makes a new plot, so the hold phase could not be set from it. The supply value is now copied into a control variable with ``set`` right after ``op``.

@@ -1,0 +1,76 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by hand calculation against the requirements and the kit's model parameters. Each finding below has a failing case, and the plan was changed for each one. The last column names the bench, project row or test that now covers the case, or the pending entry that will once the part exists.
+
+Cases 11 and 12 come from a second reading of the plan, made the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Hold settling budgeted as one pole from 0.1 V. At ss_hot in fast mode with a 20 MHz loop and 55 to 60 degrees of hold margin, a 0.4 to 1.2 V step leaves 1.2 to 6 mV at 80 ns, and linear settling only starts 0.55 V from the end.
+     - high
+     - The track loop sets the compensation, so the hold loop is close to first order. A 24 MHz unity-gain frequency at the slow corners and 30 V/us at ss_cold leave about 67 ns.
+     - ``settle_fast`` and ``settle_slow`` at every corner. The sizing tool's ``settle`` error (0.35 mV target).
+   * - 2
+     - Track settling had no budget. A full-scale step kicks X by about 0.42 V at the start of track, and a 45 to 52 degree track margin leaves 1 to 7 mV when p1e falls. Both points of the settling rows carry it, so they cannot see it.
+     - high
+     - The error at X when p1e falls is held to 0.1 mV at every corner as a sizing error.
+     - ``function.memory_mv`` (one level reached from 0.4 V and from 1.2 V, both modes) under the project row ``memory``. The sizing tool's ``memory`` error.
+   * - 3
+     - A 55 to 70 degree window placed on the hold loop leaves the track loop 37 to 52 degrees, because the track load is 2.1 to 2.5 times larger and beta is 1.
+     - medium
+     - The sizing window applies to the track loop. The hold loop lands 15 to 25 degrees higher.
+     - ``pm_track_fast``, ``pm_track_slow``, ``pm_hold_fast`` and ``pm_hold_slow`` at every corner. The tool's ``pm_track_low`` and ``pm_track_high`` errors.
+   * - 4
+     - A minimum-size auto-zero switch is 3.6 to 100 kohm at ss_cold and 1.62 V, a 1 to 20 MHz pole in the track loop, so the track margin falls below 45 degrees.
+     - high
+     - The switch is sized for a pole at three times the track crossover. It is a transmission gate of 4 um devices.
+     - ``loop_fast`` and ``loop_slow`` use the real switch and Cs. The tool's loop benches are the same decks.
+   * - 5
+     - A transmission gate on vb is off at mid-scale at ss_cold and 1.62 V (thresholds with body effect add to about 1.95 V). It puts a 5 to 13 MHz pole in the hold loop, which benches at 0.4 and 1.2 V never see.
+     - high
+     - The flip switch is a second boosted switch.
+     - ``loop_fast`` and ``loop_slow`` at vout of 0.4, 0.85 and 1.2 V. ``function`` at nine levels.
+   * - 6
+     - The noise budget summed to 100 uV, but with track noise flipped by 1/beta, the output stage and the 1 kohm vcm source it is 120 to 140 uV at ff_hot.
+     - high
+     - Cc near 5 pF, gm8 at most a quarter of gm7, a long-channel mirror and an on-chip vcm filter.
+     - ``noise_fast`` and ``noise_slow`` (model), pending until the model is built. The sizing tool's ``noise`` error from ``.noise`` at 105 C.
+   * - 7
+     - 50 V/us held only at typical. At ss_cold with the resistor and Cc high, a constant-gm tail gives 19 to 37 V/us.
+     - medium
+     - Slew budgeted at ss_cold. The bias sums a constant-gm core and a threshold-over-R core, so ss_cold keeps 85 percent of the typical current.
+     - ``settle_fast`` at ss_cold. ``supply_fast`` and ``supply_slow``.
+   * - 8
+     - ``ready`` rose 16 samples after reset while start-up may take 5 us, and no bench covered a slow to fast change.
+     - medium
+     - ``ready`` withholds 32 samples. A mode bench measures the slow to fast change.
+     - ``startup``. The mode bench and ``ctrl_bench`` are pending until the control logic is built.
+   * - 9
+     - In an AC loop bench the bootstrap capacitor is open at DC. The boosted gate floats, the switch can read off, and the track margin reads about 20 degrees high.
+     - medium
+     - Loop benches put DC paths on X and on each boosted gate, and refuse an operating point with a switch off. A transient step is run beside the AC margin.
+     - ``loop_fast`` and ``loop_slow`` (the post check fails on a gate below 1 V, and prints ``pm_step_track_deg`` and ``pm_step_hold_deg``). Test ``test_loop_refuses_a_switch_that_is_off``.
+   * - 10
+     - A wrapped phase turns -200 degrees into +160, so an unstable loop passes. In the tool, a NaN in a list given to max can hide a failed corner.
+     - medium
+     - The margin is read from the unwrapped phase at the first 0 dB crossing. A failed or non-finite figure scores a fixed error above any real one and is printed as binding.
+     - Tests ``test_unstable_three_pole_loop_reads_negative`` and ``test_failed_figure_binds_in_every_position``.
+   * - 11
+     - ``ready`` stays high for the first fast samples after a mode request. Edges 1 and 2 after ``speed`` rises only fill the synchronizer, so the holds they start run at slow-mode current and are read at 80 ns.
+     - high
+     - ``ready`` is forced low whenever the synchronized ``speed`` differs from the mode register, and the 32-sample count runs after the register changes.
+     - The rule is part of the control logic's description. A simultaneous speed and clock-rate change in ``ctrl_bench`` is pending with the logic.
+   * - 12
+     - Track-phase settling is measured as ``memory_mv`` but no row limits it. At ss_cold with a 45 degree extracted track margin, about 2 mV can remain at X when p1e falls while every included row passes.
+     - high
+     - The project row ``memory`` limits ``function.memory_mv`` to 0.1 mV at every corner, measured in both modes.
+     - ``memory`` in ``signoff/ibahold.toml``. Its extracted form follows the layout.
