@@ -41,3 +41,17 @@ Loop bench control variables
 ----------------------------
 
 In the loop deck a vector made after ``op`` is lost once an AC analysis makes a new plot, so the hold phase could not be set from it. The supply value is now copied into a control variable with ``set`` right after ``op``.
+
+Time-step check
+---------------
+
+The plan suspected that ngspice's step control could hide a sub-millivolt settling error. ``settle_fast`` at tt was rerun from the sign-off deck with the maximum step halved from 0.5 ns to 0.25 ns. The error moved from 0.07617 mV to 0.07616 mV, so the benches keep their steps. This was run on the design before the first sizing run, at tt only.
+
+First sizing run at tt
+----------------------
+
+``make size`` ran the minimax search at tt in both modes for its full 300 evaluations (``sizing/size.log``). Noise bound at every step. The tool's estimate fell from 238 uV to 194 uV in fast mode against 120 uV, with Cc at the top of its range (6.8 pF) and the nulling resistor cut from about 510 to 370 ohm. Most of that noise lies between 100 MHz and 1 GHz. It comes from the output stage's noise current, which flows through the nulling resistor and 1/gm7 into the output capacitance. The budget's output-stage term assumed a gm-limited output and is about half of this.
+
+Because noise could not be met, the search was free to spend every other margin up to the noise error. The DC gain fell to 64 dB at tt against the 70 dB budget. At the other corners, which the run did not see, the sized OTA leaves a slow settling tail at ff_hot. ``settle_fast`` rose from 0.111 to 0.540 mV, ``droop`` from 0.109 to 0.538 mV, and ``memory`` at ss_hot from 0.118 to 0.301 mV (full ``signoff run`` before the sizes were written, and again after they were written and the OTA wire loads added). The same runs show every other row still met at every corner.
+
+The fix is to run the search over all five corners, and to bring the noise term down in the circuit rather than in the optimizer. A separate bias for M8 (gm8 is about half of gm7) and a smaller nulling resistor with more Cc are the candidates. Until then the three rows stand in ``signoff/pending`` with these figures.

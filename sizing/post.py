@@ -171,6 +171,7 @@ def post_function(args):
     for fast, label in ((True, "fast"), (False, "slow")):
         errors = [hold["held"] - hold["input"] for hold in holds if hold["fast"] == fast]
         print(f"error_{label}_mv = {max(abs(e) for e in errors) * 1e3:.6g}")
+        print(f"memory_{label}_mv = {memory_spread([h for h in holds if h['fast'] == fast]) * 1e3:.6g}")
     emit("error_mv", max(abs(hold["held"] - hold["input"]) for hold in holds) * 1e3)
     emit("memory_mv", memory_spread(holds) * 1e3)
 

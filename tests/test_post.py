@@ -45,6 +45,8 @@ def test_function_figures(tmp_path, capsys):
     assert float(printed["error_slow_mv"]) == pytest.approx(5.0, abs=0.31)
     assert float(printed["error_mv"]) == pytest.approx(5.0, abs=0.31)
     assert float(printed["memory_mv"]) == pytest.approx(0.3, abs=1e-6)
+    assert float(printed["memory_fast_mv"]) == pytest.approx(0.3, abs=1e-6)
+    assert float(printed["memory_slow_mv"]) == pytest.approx(0.3, abs=1e-6)
 
 
 def test_function_needs_both_modes(tmp_path, capsys):
