@@ -8,8 +8,9 @@ xm1 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=253.6 l=0.52 nf=16 ad=36.7
 xm2 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=253.6 l=0.52 nf=16 ad=36.772 as=36.772 pd=258.24 ps=258.24   $ same as xm1
 
 * Mirror load
-xm3 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=52.62 l=3 nf=6 ad=7.6299 as=7.6299 pd=54.36 ps=54.36   $ long for flicker noise and ro, width set by the sizing tool
-xm4 first mirror vss vss sky130_fd_pr__nfet_01v8 w=52.62 l=3 nf=6 ad=7.6299 as=7.6299 pd=54.36 ps=54.36   $ same as xm3
+* lvt, because the regular device's 0.75 V gate-source drop left the input pair in triode at ff_hot.
+xm3 mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=52.62 l=3 nf=6 ad=7.6299 as=7.6299 pd=54.36 ps=54.36   $ long for flicker noise and ro, width set by the sizing tool, lvt for the pair's headroom
+xm4 first mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=52.62 l=3 nf=6 ad=7.6299 as=7.6299 pd=54.36 ps=54.36   $ same as xm3
 
 * Reference diode and tail
 xm6 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 ad=6.96 as=6.96 pd=50.32 ps=50.32   $ 20 uA, low vdsat for the tail
