@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup build test signoff check tt size clean
+.PHONY: setup build test signoff check tt size datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -28,6 +28,9 @@ tt: build
 
 size:
 	$(PYTHON) -m sizing --corners tt --modes fast slow --evaluations 300 --jobs 8 --write 2>&1 | tee sizing/size.log
+
+datasheet:
+	$(PYTHON) tools/datasheet.py
 
 clean:
 	rm -rf build

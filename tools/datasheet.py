@@ -150,6 +150,7 @@ def main():
     values = read_values(RUN / "spec" / "values.csv")
     run_name = f"signoff run signoff/ibahold.toml, commit {commit()}"
     text = (ROOT / "doc" / "datasheet.rst.in").read_text().replace("RESULTS_TABLE", table(values, run_name))
+    text = ".. Written by tools/datasheet.py from doc/datasheet.rst.in. Edit those, not this file.\n\n" + text
     (ROOT / "doc" / "datasheet.rst").write_text(text)
     print("wrote doc/datasheet.rst")
     loop_plot(simulate("loop_fast"), ROOT / "doc" / "loop_gain_tt.png")

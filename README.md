@@ -38,7 +38,28 @@ The first line installs the Python packages and runs the whole circuit at the ty
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one `signoff run signoff/ibahold.toml` on commit b251da3, on the schematic (no layout is extracted yet). The worst corner is given, and `doc/datasheet.rst` has every corner.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| function_tt, held-value error | at most 12 mV | 2.46 mV | tt | met |
+| function, held-value error | at most 12 mV | 3.41 mV | ff_hot | met |
+| memory, one level from 0.4 V and from 1.2 V | at most 0.1 mV | 0.043 mV | ff_hot | met |
+| settle_fast, 80 ns into hold | at most 0.5 mV | 0.063 mV | ff_hot | met |
+| settle_slow, 400 ns into hold | at most 0.5 mV | 0.070 mV | ss_hot | met |
+| pm_hold_fast | at least 55 deg | 77.5 deg | ff_hot | met |
+| pm_hold_slow | at least 55 deg | 75.1 deg | ff_hot | met |
+| pm_track_fast | at least 45 deg | 68.9 deg | ss_hot | met |
+| pm_track_slow | at least 45 deg | 68.9 deg | ff_hot | met |
+| startup | at most 5 us | 1.33 us | ss_cold | met |
+| offset, mean and 3 sigma of 30 samples | within 12 mV | 2.116 to 2.153 mV | tt | met |
+| droop, 500 ns at ff_hot | at most 0.25 mV | 0.066 mV | ff_hot | met |
+| supply_fast | at most 0.7 mA | 0.459 mA | tt | met |
+| supply_slow | at most 0.16 mA | 0.112 mA | tt | met |
+| noise, model and agreement rows | | | | not built, pending |
+| control logic rows | | | | not built, pending |
+
+Every row that has a bench is met on the schematic at every corner in this run. The three corner misses that the first sizing run left (memory at ss_hot, settle_fast and droop at ff_hot) and their fixes are in `doc/design_notes.rst`. `signoff/pending` lists every open row; among them is noise, which the sizing tool's `.noise` estimate put at 194 uV in fast mode against 120 uV at the end of its run (`sizing/size.log`, before the two fixes).
 
 ## Pins
 
@@ -60,7 +81,8 @@ RESULTS_TABLE
 | `sizing/` | The minimax sizing tool, its own small testbenches and the measurements that the testbenches' post scripts use |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review, design notes |
+| `tools/` | `datasheet.py`, which writes `doc/datasheet.rst` and its two plots from a finished sign-off run |
+| `doc/` | Datasheet (generated from `datasheet.rst.in`), design review, design notes |
 
 ## Sizing
 
