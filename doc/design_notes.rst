@@ -59,17 +59,19 @@ The noise term still has to come down in the circuit rather than in the optimize
 Input pair in triode at ff_hot
 ------------------------------
 
-The ``settle_fast`` miss at ff_hot (0.540 mV) was a slow climb of the output, at about 13 V/us against 25 V/us at tt, and the 0.538 mV of ``droop`` was the end of the same climb. A transient with the device currents saved (``settle_fast`` deck at ff_hot, run by hand) showed that the off-side input device still carried 52 uA of the 196 uA tail while X was 0.4 V below vcmf at the start of the hold. At rest the mirror diode sat at 0.75 V and the tail at 0.87 V, because the lvt PMOS threshold is only 0.17 V at ff_hot. The on-side device thus had 0.12 V across it against a saturation voltage of 0.16 V: it was in triode even with no signal, and with X low it could not take the tail current alone. The held output also read 24 mV below the input at ff_hot before the auto-zero removed it.
+The ``settle_fast`` miss at ff_hot (0.540 mV) was a slow climb of the output, at about 13 V/us against 25 V/us at tt, and the 0.538 mV of ``droop`` was the end of the same climb. A transient with the device currents saved (``settle_fast`` deck at ff_hot, run by hand) showed that the off-side input device still carried 52 uA of the 196 uA tail while X was 0.4 V below vcmf at the start of the hold. At rest the mirror diode sat at 0.75 V and the tail at 0.87 V, because the lvt PMOS threshold is only 0.17 V at ff_hot. The on-side device thus had 0.12 V across it against a saturation voltage of 0.16 V: it was in triode even with no signal, and with X low it could not take the tail current alone. The OTA also had a 24 mV systematic offset at ff_hot (X at 0.576 V against vcmf at 0.600 V), which the auto-zero removes.
 
 Three changes were tried, each with ``settle_fast`` at ff_hot and ``function`` at ss_hot run by ``signoff sim``:
 
 1. Tail and output-stage currents raised 1.35 times: ``settle_fast`` at ff_hot grew to 0.845 mV, because the higher tail voltage opened the off-side device further. ``memory`` at ss_hot fell to 0.124 mV. Reverted.
 2. Mirror widened from 52.6 to 120 um: the pair regained 0.07 V of margin at ff_hot and ``settle_fast`` read 0.074 mV, but the larger mirror pole capacitance slowed the track loop and ``memory`` at ss_hot rose to 0.430 mV. Reverted.
-3. Mirror made of nfet_01v8_lvt at the same size: the mirror diode sits at 0.64 V at ff_hot, the pair has 0.08 V of margin, ``settle_fast`` at ff_hot reads 0.098 mV and ``droop`` at ff_hot 0.066 mV. Kept.
+3. Mirror made of nfet_01v8_lvt at the same size, with the raised currents of the first try still in place: the pair had 0.08 V of margin at ff_hot, ``settle_fast`` at ff_hot read 0.098 mV and ``memory`` at ss_hot 0.150 mV. Kept, and the currents were then set back to the sizing tool's values.
+
+With the lvt mirror, the sizing tool's currents and the wider auto-zero switch of the next entry, the mirror diode sits at 0.60 V at ff_hot and the on-side device has 0.25 V across it against a saturation voltage of 0.13 V (the ``settle_fast`` deck at ff_hot, run by hand). The full ``signoff run`` on commit b251da3 gives ``settle_fast`` 0.063 mV and ``droop`` 0.066 mV at ff_hot.
 
 Track settling after a full-scale hold at ss_hot
 ------------------------------------------------
 
 The ``memory`` miss at ss_hot (0.301 mV) came from the track phase that follows a 1.2 V hold. When the track phase starts, the sampling switch pulls the bottom plate from 1.2 V to the input and kicks X down, the OTA slews its output up, and X then overshoots to 0.96 V through the auto-zero switch before it comes back. With X and vout near 0.9 V the 4 um transmission gate has little overdrive on either device at ss_hot, so its resistance with Cs formed a slow pole in the large-signal recovery. Read at the falling edge of p1e, X was still moving by 0.1 mV/ns, 1.3 mV off 10 ns earlier.
 
-Both devices of the auto-zero switch were widened from 4 to 8 um, with the lvt mirror above and the sizing tool's currents. ``memory`` at ss_hot fell to 0.043 mV and the fast-mode track margin at ss_hot rose from 63.2 to 68.9 degrees. The larger switch injects more charge, but X is always at vcm when it opens, so the injection is a fixed offset: the held-value error at tt rose from 1.3 to 2.5 mV, against 12 mV allowed.
+Both devices of the auto-zero switch were widened from 4 to 8 um, with the lvt mirror above and the sizing tool's currents. ``memory`` at ss_hot fell to 0.043 mV (``signoff sim`` of ``function`` at ss_hot; 0.043 mV at worst over the corners in the full run on b251da3) and the fast-mode track margin at ss_hot rose from 63.2 to 68.9 degrees. The larger switch injects more charge, but X is always near vcm when it opens, so the injection mostly adds an offset: the held-value error at tt rose from 1.3 to 2.5 mV, against 12 mV allowed.
