@@ -5,10 +5,8 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 from sizing import corners as corner_table
-from sizing import design, errors, post, spice
+from sizing import design, errors, measure, post, spice
 from sizing.measure import MeasureError
 
 ROOT = design.ROOT
@@ -64,17 +62,12 @@ def run_loops(folder, header, cells, mode):
     output = spice.run(loop_deck(header, cells, mode), folder, "loops")
     spice.parse_figures(output, [])
     figures = {}
-    margin, _ = post.loop_margin(folder, "track")
-    figures["pm_track"] = margin
+    freq, gain = post.loop_gain(folder, "track")
+    figures["pm_track"] = measure.phase_margin(freq, gain)[0]
     hold = [post.loop_margin(folder, f"hold_{level}")[0] for level in ("0.4", "0.85", "1.2")]
     figures["pm_hold"] = min(hold)
-    _, track = post.measure.read_wrdata(folder / "loop_v_track.dat")
-    _, current = post.measure.read_wrdata(folder / "loop_i_track.dat")
-    tv, ti = post.measure.injection_ratios(
-        track["vdr"][0] + 1j * track["vdi"][0], track["vlr"][0] + 1j * track["vli"][0],
-        current["ipr"][0] + 1j * current["ipi"][0])
-    figures["gain_db"] = 20 * math.log10(abs(post.measure.middlebrook(tv, ti)))
-    _, op = post.measure.read_wrdata(folder / "op_track.dat", min_rows=1)
+    figures["gain_db"] = 20 * math.log10(abs(gain[0]))
+    _, op = measure.read_wrdata(folder / "op_track.dat", min_rows=1)
     figures["tail_v"] = float(op["tail_v"][0])
     return figures
 

@@ -27,8 +27,8 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def loop_margin(folder, tag):
-    """Phase margin and crossover of one Middlebrook probe pair of records."""
+def loop_gain(folder, tag):
+    """Frequencies and complex loop gain of one Middlebrook probe pair of records."""
     path_v, path_i = folder / f"loop_v_{tag}.dat", folder / f"loop_i_{tag}.dat"
     _, run_v = measure.read_wrdata(path_v)
     _, run_i = measure.read_wrdata(path_i)
@@ -42,7 +42,12 @@ def loop_margin(folder, tag):
         get_v("vlr") + 1j * get_v("vli"),
         get_i("ipr") + 1j * get_i("ipi"),
     )
-    return measure.phase_margin(freq, measure.middlebrook(tv, ti))
+    return freq, measure.middlebrook(tv, ti)
+
+
+def loop_margin(folder, tag):
+    """Phase margin and crossover of one Middlebrook probe pair of records."""
+    return measure.phase_margin(*loop_gain(folder, tag))
 
 
 def check_switches_on(folder, tag, minimum):
@@ -83,13 +88,13 @@ def step_margin(tag, path):
     _, columns = measure.read_wrdata(path)
     time = measure.column(columns, "time", path)
     output = measure.column(columns, "vout", path)
-    overshoot = measure.undershoot(time, output, args_step_time(time))
+    overshoot = measure.undershoot(time, output, probe_step_time(time))
     print(f"overshoot_{tag}_pct = {overshoot * 100:.4g}")
     if overshoot > 1e-4:
         print(f"pm_step_{tag}_deg = {measure.margin_from_overshoot(overshoot):.4g}")
 
 
-def args_step_time(time):
+def probe_step_time(time):
     """The probe's step stands at a quarter of the record."""
     return time[0] + 0.25 * (time[-1] - time[0])
 

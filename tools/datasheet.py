@@ -107,12 +107,7 @@ def simulate(bench):
 def loop_plot(folder, target):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     for tag, label in (("track", "track loop"), ("hold_0.85", "hold loop, vout 0.85 V")):
-        _, run_v = measure.read_wrdata(folder / f"loop_v_{tag}.dat")
-        _, run_i = measure.read_wrdata(folder / f"loop_i_{tag}.dat")
-        tv, ti = measure.injection_ratios(run_v["vdr"] + 1j * run_v["vdi"], run_v["vlr"] + 1j * run_v["vli"],
-                                          run_i["ipr"] + 1j * run_i["ipi"])
-        gain = measure.middlebrook(tv, ti)
-        freq = run_v["frequency"]
+        freq, gain = post.loop_gain(folder, tag)
         top.semilogx(freq, 20 * np.log10(np.abs(gain)), label=label)
         bottom.semilogx(freq, np.degrees(np.unwrap(np.angle(gain))), label=label)
     top.axhline(0, color="grey", linewidth=0.5)
