@@ -3,12 +3,12 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup build test signoff check tt size datasheet clean
+.PHONY: setup build test signoff check tt size datasheet layout layout-png clean crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-build: benches/function.sp
+build: benches/function.sp layout
 
 benches/function.sp: benches/function_stimulus.py
 	$(PYTHON) benches/function_stimulus.py
@@ -27,10 +27,19 @@ tt: build
 	signoff sim signoff/ibahold.toml function --corner tt
 
 size:
-	$(PYTHON) -m sizing --corners tt --modes fast slow --evaluations 300 --jobs 8 --write 2>&1 | tee sizing/size.log
+	$(PYTHON) -m sizing --corners tt ss_cold ss_hot ff_cold ff_hot --modes fast slow --evaluations 300 --jobs 10 --write 2>&1 | tee sizing/size.log
 
 datasheet:
 	$(PYTHON) tools/datasheet.py
+
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+
+layout-png: layout
+	$${PYTHON_EXE:-python3} tools/layout_png.py bootswitch && $${PYTHON_EXE:-python3} tools/layout_png.py ota --width 400
+
+crossings: build
+	$(PYTHON) tools/crossings.py --jobs 4
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-Mid-scale offset and pedestal, one mismatch sample
+Mid-scale offset and pedestal, and the OTA's own offset in track, one mismatch sample
 
 * supply and pins
 vsupply vsupply 0 {vdd}
@@ -20,7 +20,7 @@ xdut vdd 0 vin vcm clk speed vout ibahold
 
 .options reltol=1e-5 abstol=1e-14 vntol=1e-7 method=gear
 .control
-save v(vout) v(clk) v(vdd) v(vin) v(speed)
+save v(vout) v(clk) v(vdd) v(vin) v(speed) v(xdut.p1e) v(xdut.x) v(xdut.vcmf)
 tran 0.1n 590n 0 0.5n
 set wr_singlescale
 set wr_vecnames
@@ -29,6 +29,9 @@ let clk = v(clk)
 let vdd = v(vdd)
 let vin = v(vin)
 let speed = v(speed)
-wrdata offset.dat vout clk vdd vin speed
+let p1e = v(xdut.p1e)
+let x = v(xdut.x)
+let vcmf = v(xdut.vcmf)
+wrdata offset.dat vout clk vdd vin speed p1e x vcmf
 .endc
 .end

@@ -14,22 +14,19 @@ rspeed vdd speed 1k
 rclk vdd clk 100
 cload vout 0 1p
 
-* blocks as in the top level, with the OTA fed through an ammeter
-xphases clk p1 p1b p1e p1eb p2 p2b vdd 0 phases
-xsample vin vb p1 p1b vdd 0 bootswitch
-xflip vout vb p2 p2b vdd 0 bootswitch
-xsampler vb x vout vcm vcmf p1e p1eb vdd 0 sampler
-xota vcmf x vout ibias speed vdd_ota 0 ota
-xbias ibias speed vdd 0 bias
-vota vdd vdd_ota 0
+xdut vdd 0 vin vcm clk speed vout ibahold
 
+.include spice/ibahold.spice
+
+* The clock stands still, so the supply current is the OTA and bias current alone.
 .options reltol=1e-4 method=gear
 .control
-save i(vota)
-tran 5n 25u 0 20n uic
+save i(vsupply) v(xdut.vcmf)
+tran 5n 40u 0 20n uic
 set wr_singlescale
 set wr_vecnames
-let iota = i(vota)
-wrdata startup.dat iota
+let idd = -i(vsupply)
+let vcmf = v(xdut.vcmf)
+wrdata startup.dat idd vcmf
 .endc
 .end

@@ -75,3 +75,37 @@ Track settling after a full-scale hold at ss_hot
 The ``memory`` miss at ss_hot (0.301 mV) came from the track phase that follows a 1.2 V hold. When the track phase starts, the sampling switch pulls the bottom plate from 1.2 V to the input and kicks X down, the OTA slews its output up, and X then overshoots to 0.96 V through the auto-zero switch before it comes back. With X and vout near 0.9 V the 4 um transmission gate has little overdrive on either device at ss_hot, so its resistance with Cs formed a slow pole in the large-signal recovery. Read at the falling edge of p1e, X was still moving by 0.1 mV/ns, 1.3 mV off 10 ns earlier.
 
 Both devices of the auto-zero switch were widened from 4 to 8 um, with the lvt mirror above and the sizing tool's currents. ``memory`` at ss_hot fell to 0.043 mV (``signoff sim`` of ``function`` at ss_hot; 0.043 mV at worst over the corners in the full run on b251da3) and the fast-mode track margin at ss_hot rose from 63.2 to 68.9 degrees. The larger switch injects more charge, but X is always near vcm when it opens, so the injection mostly adds an offset: the held-value error at tt rose from 1.3 to 2.5 mV, against 12 mV allowed.
+
+Output noise estimate
+---------------------
+
+The estimate is ``measure/noise.py``, read by the ``noise_fast`` and ``noise_slow`` testbenches and by the sizing tool. Each testbench runs ``.noise`` twice on the track and hold loops with the real blocks. In hold it reads vout with the 1 pF ADC load. In track it reads vb less (1 + Cp/Cs) times X, where 1 + Cp/Cs is measured in the same deck as the hold-loop gain from an offset source in series with the OTA's input. Every device of the OTA, the bias, the vcm filter and the pins' source resistors is weighted in both parts by a smooth form of the correlated-double-sampling factor 4 sin^2(pi f T), because the auto-zero stores their low-frequency noise and finds it again. T is 80 ns in fast mode and 400 ns in slow mode. The two parts add in power. The gate holders and the X servo of the testbench are left out.
+
+On the circuit of commit befee30 the estimate at tt and 105 C is 170.9 uV in fast mode (142.6 uV in hold, 94.2 uV in track) and 168.8 uV in slow mode. The sizing tool's older figure of 194 uV integrated the OTA's 1/f noise from 10 kHz without the weighting.
+
+With the input pair's wells moved to vdd (the entry below), the figure at 105 C is the following (``signoff sim`` of ``noise_fast`` and ``noise_slow`` with ``--at temp=105``):
+
+======  ========  ========
+Corner  Fast, uV  Slow, uV
+======  ========  ========
+tt      171.5     170.9
+ss_hot  165.4     164.4
+ff_hot  178.5     178.5
+======  ========  ========
+
+In fast mode at tt the hold part is 139 uV, of which M7 gives 96 uV, M8 52 uV, the four nulling resistor segments 54 uV together and the input pair and mirror 56 uV together. The track part is 100 uV, with M7 at 54 uV, the input pair and mirror 56 uV, the auto-zero switch 31 uV and the 200 ohm source resistance of the testbench 24 uV. M7's noise peaks near the loop's crossover and falls off above the output pole, and its integral sits close to gamma kT/C of the output node, so only more capacitance at vout lowers it.
+
+Five changes were tried on top of the wells on vdd, each with ``noise_fast`` and ``noise_slow`` at tt and 105 C and the rows named, all by ``signoff sim`` on the schematic:
+
+1. A 2 pF MIM capacitor from vout to vss: 139.9 uV fast and 143.9 uV slow, with the track margin at tt down from 72 to 66 degrees. ``settle_fast`` missed at ss_hot with 0.82 mV, and ``droop`` read the same 0.82 mV, so the held value was still creeping after 80 ns. A slow pole-zero doublet of the nulling resistor's zero is the cause. Reverted.
+2. A 4 pF output capacitor: 129.0 uV fast and 134.4 uV slow, but ``settle_fast`` at tt rose from 0.033 to 0.207 mV, before any slow corner. Reverted.
+3. The 2 pF output capacitor with Cc raised from 6.8 to 10 pF and the tail current and pair width raised 1.5 times to keep the slew rate and crossover: 130.2 uV fast and 134.4 uV slow, but ``settle_fast`` at tt read 9.1 mV. Reverted without a further search.
+4. The 2 pF output capacitor with the nulling resistor cut from four to six parallel segments (about 250 ohm): 141.4 uV fast and 145.0 uV slow. ``settle_fast`` (0.194 mV at ss_hot) and every loop row were met at the five corners, but ``memory`` at ss_hot read 0.525 mV against 0.1 mV in ``function``. Three segments (about 490 ohm) instead gave 1.22 mV of ``settle_fast`` at ss_hot. Reverted.
+5. A 1 pF output capacitor with six segments: 150.3 uV fast and 153.5 uV slow, with ``memory`` at ss_hot 0.305 mV. The six segments alone, with no output capacitor, gave 0.169 mV of ``memory`` at ss_hot, against 0.036 mV with four. Reverted.
+
+The output capacitor is the only change that moved the estimate by more than a few percent, and every form of it that was tried costs the track phase its recovery from a full-scale hold at ss_hot or the hold settling. With the present current budget the estimate stays above 120 uV, and it is listed in ``signoff/pending`` with these figures. The next candidates are an output capacitor connected only in hold, so that the track loop does not carry it, and M8 on a bias of its own at low gm/Id.
+
+Input pair wells
+----------------
+
+With the input pair's wells on the tail, the lvt threshold at the fs process, 1.62 V and 105 C left the pair's drains less than a saturation voltage above the mirror, so ``settle_fast`` missed there by more than three times. The wells now go to vdd. The body effect raises the pair's source-gate drop and gives the pair back its headroom. The cost is more capacitance at X, since the gate-to-well capacitance is no longer bootstrapped by the tail, and 1 + Cp/Cs rose from 1.022 to 1.109 at tt. On the five corners ``memory`` at ss_hot reads 0.036 mV (``function`` by ``signoff sim``).

@@ -38,10 +38,26 @@ VARIABLES = [
     Variable("stage_w", "ota", ("xm7",), "w", 144, 720),
     Variable("load_w", "ota", ("xm8",), "w", 520, 728),
     Variable("cc_side", "ota", ("xcc",), "side", 42, 58),
-    Variable("rz_l", "ota", ("xrz1", "xrz2", "xrz3", "xrz4"), "l", 0.5, 3),
+    Variable("rz_l", "ota", ("xrz*",), "l", 0.5, 3),
     Variable("switch_w", "bootswitch", ("xswitch",), "w", 6, 24),
     Variable("boot_side", "bootswitch", ("xboot",), "side", 12, 24),
+    Variable("autozero_w", "sampler", ("xmaz1", "xmaz2"), "w", 4, 16),
 ]
+
+
+@dataclass(frozen=True)
+class Choice:
+    name: str
+    cell: str
+    devices: tuple
+    options: dict
+
+
+# The mirror stays on lvt devices, whose lower gate-source drop keeps the input pair out of triode at ff_hot.
+CHOICES = [
+    Choice("mirror", "ota", ("xm3", "xm4"), {"lvt": "sky130_fd_pr__nfet_01v8_lvt", "regular": "sky130_fd_pr__nfet_01v8"}),
+]
+FIXED = {"mirror": "lvt"}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -108,13 +124,71 @@ def rewrite(text, device, key, value):
     return "".join(lines)
 
 
+def set_model(text, device, model):
+    """Put one device on another model of the kit."""
+    lines = text.splitlines(keepends=True)
+    found = 0
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if not fields or fields[0].lower() != device:
+            continue
+        found += 1
+        new, count = re.subn(r"\bsky130_fd_pr__\w+", model, line, count=1)
+        if count != 1:
+            raise DesignError(f"no kit model on line: {line.strip()}")
+        lines[index] = new
+    if found != 1:
+        raise DesignError(f"device {device} appears {found} times, expected once")
+    return "".join(lines)
+
+
+def choose(cells, fixed):
+    """Block netlists with the fixed choices made; `fixed` maps choice names to options."""
+    cells = dict(cells)
+    for choice in CHOICES:
+        option = fixed[choice.name]
+        if option not in choice.options:
+            raise DesignError(f"{choice.name} has no option {option!r}; known: {', '.join(choice.options)}")
+        for device in choice.devices:
+            cells[choice.cell] = set_model(cells[choice.cell], device, choice.options[option])
+    return cells
+
+
+def chosen(cells):
+    """Options that the netlists hold now."""
+    fixed = {}
+    for choice in CHOICES:
+        line = next((line for line in cells[choice.cell].splitlines() if line.split()[:1] == [choice.devices[0]]), "")
+        model = next((field for field in line.split() if field.startswith("sky130_fd_pr__")), None)
+        names = [name for name, option in choice.options.items() if option == model]
+        if not names:
+            raise DesignError(f"{choice.devices[0]} in {choice.cell} is on {model}, which {choice.name} does not offer")
+        fixed[choice.name] = names[0]
+    return fixed
+
+
+def devices(text, names):
+    """Device names of a netlist that match the names given, where a trailing * matches any ending."""
+    present = [line.split()[0].lower() for line in text.splitlines() if line.split()[:1]]
+    found = []
+    for name in names:
+        if name.endswith("*"):
+            matches = [device for device in present if device.startswith(name[:-1])]
+            if not matches:
+                raise DesignError(f"no device matches {name}")
+            found += matches
+        else:
+            found.append(name)
+    return found
+
+
 def apply(cells, values):
     """Block netlists with the variables set; `values` maps names to sizes."""
     cells = dict(cells)
     for variable in VARIABLES:
         if variable.name not in values:
             continue
-        for device in variable.devices:
+        for device in devices(cells[variable.cell], variable.devices):
             cells[variable.cell] = rewrite(cells[variable.cell], device, variable.key, values[variable.name])
     return cells
 
@@ -124,7 +198,7 @@ def current(cells):
     values = {}
     for variable in VARIABLES:
         text = cells[variable.cell]
-        device = variable.devices[0]
+        device = devices(text, variable.devices)[0]
         line = next((line for line in text.splitlines() if line.split()[:1] == [device]), None)
         if line is None:
             raise DesignError(f"device {device} is not in {variable.cell}")
@@ -133,5 +207,5 @@ def current(cells):
 
 
 def write_back(cells, folder=SPICE):
-    for name in {variable.cell for variable in VARIABLES}:
+    for name in sorted({item.cell for item in VARIABLES + CHOICES}):
         (Path(folder) / f"{name}.spice").write_text(cells[name])

@@ -1,22 +1,29 @@
 """One evaluation of a candidate over corners and modes"""
 
 import math
-import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from measure import MeasureError, noise
+from measure.held import track_memory
+from measure.loop import loop_gain, loop_margin, phase_margin
+from measure.post import settle_error, supply_current
 from sizing import corners as corner_table
-from sizing import design, errors, measure, post, spice
-from sizing.measure import MeasureError
+from sizing import design, errors, spice
 
 ROOT = design.ROOT
 BENCHES = ROOT / "sizing" / "benches"
+LOOP_BODY = ROOT / "benches" / "loop.body.sp"
+SETTLE_BODY = ROOT / "benches" / "settle.body.sp"
+SUPPLY_BODY = ROOT / "benches" / "supply.body.sp"
+NOISE_BODY = ROOT / "benches" / "noise.body.sp"
+FINISH = ".control\necho sizing_run_complete\n.endc\n"
 
 MODES = {
-    "fast": {"period": "200n", "settle": "80n", "speed": "{vdd}", "idd_max": 0.7},
-    "slow": {"period": "1000n", "settle": "400n", "speed": "0", "idd_max": 0.16},
+    "fast": {"fast": "1", "period": "200n", "step": "0.5n", "period_ns": 200, "settle_ns": 80, "idd_max": 0.7},
+    "slow": {"fast": "0", "period": "1000n", "step": "1n", "period_ns": 1000, "settle_ns": 400, "idd_max": 0.16},
 }
-BETA = 0.83
+LATE_NS = 2000
 NOISE_TEMP = 105
 
 TARGETS = {
@@ -31,66 +38,100 @@ TARGETS = {
 }
 
 
-def circuit(path):
-    """A bench deck without its title, control block and project includes."""
-    text = Path(path).read_text()
-    body = text.split("\n", 1)[1]
-    body = re.sub(r"(?ms)^\.control.*?^\.endc\s*$", "", body)
-    body = re.sub(r"(?m)^\.end\s*$", "", body)
-    return re.sub(r"(?m)^\.include\s+spice/\S+\s*$", "", body)
-
-
 def netlists(cells):
     top = (design.SPICE / "ibahold.spice").read_text()
     return "\n".join([top] + [cells[name] for name in design.LEAVES])
 
 
-def deck(title, header, cells, body, params=""):
-    return f"{title}\n{header}{params}\n{netlists(cells)}\n{body}"
+def parameters(mode):
+    setting = MODES[mode]
+    return f".param fast={setting['fast']} period={setting['period']} step={setting['step']}\n"
 
 
-def loop_deck(header, cells, mode):
-    text = (ROOT / "benches" / f"loop_{mode}.sp").read_text()
-    body = text.split("\n", 1)[1].replace(".include spice/ibahold.spice", "")
-    body = body.replace("wrdata op_track.dat gate_sample_v vout_track_v",
-                        "let tail_v = v(vdd) - v(xota.tail)\nwrdata op_track.dat gate_sample_v vout_track_v tail_v")
-    body = body.replace(".endc", "echo sizing_run_complete\n.endc")
-    return deck(f"Loop gains, {mode} mode", header, cells, body)
+def bench_deck(title, header, mode, body):
+    """A deck that includes a bench body unchanged, after the candidate's netlists in cells.spice."""
+    return f"{title}\n{header}{parameters(mode)}.include cells.spice\n.include {body}\n{FINISH}.end\n"
+
+
+def run_bench(folder, name, title, header, cells, mode, body):
+    """Write the candidate's netlists into the run folder, then run one bench body on them."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # clear the last candidate's records
+    # ngspice goes on to the end marker after a failed analysis, so an old record could pass for a new one.
+    for stale in folder.glob("*.dat"):
+        stale.unlink()
+    (folder / "cells.spice").write_text(netlists(cells))
+
+    output = spice.run(bench_deck(title, header, mode, body), folder, name)
+    failed = [line for line in output.splitlines() if line.lower().startswith("error") or "doanalyses" in line.lower()]
+    if failed:
+        raise spice.SpiceError(f"{folder / name}.sp: {failed[0].strip()}")
+    spice.parse_figures(output, [])
+    return output
 
 
 def run_loops(folder, header, cells, mode):
-    output = spice.run(loop_deck(header, cells, mode), folder, "loops")
-    spice.parse_figures(output, [])
-    figures = {}
-    freq, gain = post.loop_gain(folder, "track")
-    figures["pm_track"] = measure.phase_margin(freq, gain)[0]
-    hold = [post.loop_margin(folder, f"hold_{level}")[0] for level in ("0.4", "0.85", "1.2")]
+    output = run_bench(folder, "loops", f"Loop gains, {mode} mode", header, cells, mode, LOOP_BODY)
+    figures = {"tail_v": spice.parse_figures(output, ["tail_v"])["tail_v"]}
+    freq, gain = loop_gain(folder, "track")
+    figures["pm_track"] = phase_margin(freq, gain)[0]
+    hold = [loop_margin(folder, f"hold_{level}")[0] for level in ("0.4", "0.85", "1.2")]
     figures["pm_hold"] = min(hold)
     figures["gain_db"] = 20 * math.log10(abs(gain[0]))
-    _, op = measure.read_wrdata(folder / "op_track.dat", min_rows=1)
-    figures["tail_v"] = float(op["tail_v"][0])
     return figures
 
 
 def run_noise(folder, header, cells, mode):
-    body = circuit(ROOT / "benches" / f"loop_{mode}.sp") + (BENCHES / "noise.control").read_text()
-    output = spice.run(deck(f"Noise, {mode} mode", header, cells, body), folder, "noise")
-    figures = spice.parse_figures(output, ["track_uv", "hold_uv"])
-    return {"noise_uv": math.hypot(figures["track_uv"] / BETA, figures["hold_uv"])}
+    for stale in Path(folder).glob("noise_*.raw"):
+        stale.unlink()
+    run_bench(folder, "noise", f"Noise, {mode} mode", header, cells, mode, NOISE_BODY)
+    hold = noise.read_raw(Path(folder) / "noise_hold.raw")
+    track = noise.read_raw(Path(folder) / "noise_track.raw")
+    result = noise.estimate(hold, track, MODES[mode]["settle_ns"] * 1e-9)
+    return {"noise_uv": result["total"] * 1e6}
 
 
-def run_transient(folder, header, cells, mode):
-    setting = MODES[mode]
-    params = f".param period={setting['period']} settle={setting['settle']} speed={setting['speed']}\n"
-    body = (BENCHES / "track_hold.sp").read_text().split("\n", 1)[1]
-    output = spice.run(deck(f"Track and hold, {mode} mode", header, cells, body, params), folder, "track_hold")
-    return spice.parse_figures(output, ["memory_mv", "settle_mv", "idd_ma"])
+def run_settle(folder, header, cells, mode):
+    run_bench(folder, "settle", f"Settling, {mode} mode", header, cells, mode, SETTLE_BODY)
+    error = settle_error(Path(folder) / "settle.dat", MODES[mode]["settle_ns"], LATE_NS, 2)
+    return {"settle_mv": abs(error) * 1e3}
+
+
+def run_memory(folder, header, cells, mode):
+    run_bench(folder, "memory", f"Track memory, {mode} mode", header, cells, mode, BENCHES / "memory.body.sp")
+    return {"memory_mv": abs(track_memory(Path(folder) / "memory.dat")) * 1e3}
+
+
+def run_supply(folder, header, cells, mode):
+    run_bench(folder, "supply", f"Supply current, {mode} mode", header, cells, mode, SUPPLY_BODY)
+    return {"idd_ma": supply_current(Path(folder) / "supply.dat", MODES[mode]["period_ns"], 10) * 1e3}
 
 
 def run_switch(folder, header, cells, mode):
-    body = (BENCHES / "switch.sp").read_text().split("\n", 1)[1]
-    output = spice.run(deck("Boosted switch", header, cells, body), folder, "switch")
+    output = run_bench(folder, "switch", "Boosted switch", header, cells, mode, BENCHES / "switch.body.sp")
     return {"ron_ohm": spice.parse_figures(output, ["ron_max_ohm"])["ron_max_ohm"]}
+
+
+RUNNERS = {
+    "loops": run_loops,
+    "settle": run_settle,
+    "memory": run_memory,
+    "supply": run_supply,
+    "switch": run_switch,
+    "noise": run_noise,
+}
+
+
+def benches_for(corner, mode):
+    """Benches of one corner and mode: supply current at tt only, the switch once a corner."""
+    names = ["loops", "settle", "memory", "noise"]
+    if corner == "tt":
+        names.append("supply")
+    if mode == "fast":
+        names.append("switch")
+    return names
 
 
 def judge(corner, mode, figures):
@@ -116,7 +157,7 @@ def judge(corner, mode, figures):
 
 
 class Evaluator:
-    """Runs every bench of a candidate, one ngspice thread and one folder per job."""
+    """Runs the benches of a candidate, one job for each corner and mode, one ngspice thread each."""
 
     def __init__(self, corner_names, modes, workdir, jobs, report=print):
         self.table = corner_table.load_corners()
@@ -126,6 +167,8 @@ class Evaluator:
         for mode in modes:
             if mode not in MODES:
                 raise KeyError(f"unknown mode {mode!r}")
+        if jobs < 1:
+            raise ValueError("at least one job")
         self.corner_names = list(corner_names)
         self.modes = list(modes)
         self.workdir = Path(workdir)
@@ -133,38 +176,25 @@ class Evaluator:
         self.report = report
         self.count = 0
 
-    def jobs_for(self):
-        runs = []
-        for corner in self.corner_names:
-            for mode in self.modes:
-                runs += [(corner, mode, "loops"), (corner, mode, "transient"), (corner, mode, "noise")]
-            runs.append((corner, "fast", "switch"))
-        return runs
-
-    def run_one(self, cells, corner, mode, kind):
-        folder = self.workdir / f"{corner}_{mode}_{kind}"
-        temp = NOISE_TEMP if kind == "noise" else None
-        header = corner_table.header(corner, self.table, temp=temp)
-        runner = {"loops": run_loops, "transient": run_transient, "noise": run_noise, "switch": run_switch}[kind]
-        try:
-            return runner(folder, header, cells, mode)
-        except (spice.SpiceError, MeasureError, KeyError, ValueError) as error:
-            self.report(f"  {corner}/{mode} {kind} failed: {error}")
-            return {}
+    def run_case(self, cells, corner, mode):
+        """Every bench of one corner and mode in turn; a failed bench leaves its figures out."""
+        figures = {}
+        for kind in benches_for(corner, mode):
+            folder = self.workdir / f"{corner}_{mode}" / kind
+            temp = NOISE_TEMP if kind == "noise" else None
+            try:
+                header = corner_table.header(corner, self.table, temp=temp)
+                figures.update(RUNNERS[kind](folder, header, cells, mode))
+            except (spice.SpiceError, MeasureError, KeyError, ValueError, OSError) as error:
+                self.report(f"  {corner}/{mode} {kind} failed: {error}")
+        return figures
 
     def __call__(self, cells):
         self.count += 1
-        figures = {(corner, mode): {} for corner in self.corner_names for mode in self.modes}
-        runs = self.jobs_for()
+        cases = [(corner, mode) for corner in self.corner_names for mode in self.modes]
         with ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            results = list(pool.map(lambda run: self.run_one(cells, *run), runs))
-        for (corner, mode, kind), result in zip(runs, results):
-            if kind == "switch":
-                for key in figures:
-                    if key[0] == corner:
-                        figures[key].update(result)
-            else:
-                figures[(corner, mode)].update(result)
+            results = list(pool.map(lambda case: self.run_case(cells, *case), cases))
+        figures = dict(zip(cases, results))
         items = []
         for (corner, mode), values in figures.items():
             items += judge(corner, mode, values)

@@ -3,22 +3,23 @@
 .subckt ota inp inn out ibias fast vdd vss
 
 * Input pair
-* The wells are tied to the tail, so the pair has no body effect and keeps 0.2 V on m5 at ss_cold.
-xm1 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=253.6 l=0.52 nf=16 ad=36.772 as=36.772 pd=258.24 ps=258.24   $ width and length set by the sizing tool at tt
-xm2 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=253.6 l=0.52 nf=16 ad=36.772 as=36.772 pd=258.24 ps=258.24   $ same as xm1
+* The wells are tied to vdd. Tied to the tail, the low lvt threshold at the fs crossing left
+* the pair's drains less than a saturation voltage above the mirror at 105 C and 1.62 V.
+xm1 first inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=253.6 l=0.52 nf=16 ad=36.772 as=36.772 pd=258.24 ps=258.24   $ width and length set by the sizing tool at tt
+xm2 mirror inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=253.6 l=0.52 nf=16 ad=36.772 as=36.772 pd=258.24 ps=258.24   $ same as xm1
 
 * Mirror load
 * lvt, because the regular device's 0.75 V gate-source drop left the input pair in triode at ff_hot.
-xm3 mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=52.62 l=3 nf=6 ad=7.6299 as=7.6299 pd=54.36 ps=54.36   $ long for flicker noise and ro, width set by the sizing tool, lvt for the pair's headroom
-xm4 first mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=52.62 l=3 nf=6 ad=7.6299 as=7.6299 pd=54.36 ps=54.36   $ same as xm3
+xm3 mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=52.62 l=3 nf=4 ad=7.6299 as=7.6299 pd=53.78 ps=53.78   $ long for flicker noise and ro, width set by the sizing tool, lvt for the pair's headroom
+xm4 first mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=52.62 l=3 nf=4 ad=7.6299 as=7.6299 pd=53.78 ps=53.78   $ same as xm3
 
 * Reference diode and tail
-xm6 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 ad=6.96 as=6.96 pd=50.32 ps=50.32   $ 20 uA, low vdsat for the tail
-xm5 tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=404 l=2 nf=80 ad=58.58 as=58.58 pd=427.2 ps=427.2   $ 8.4 times xm6, about 168 uA
+xm6 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=1 ad=6.96 as=6.96 pd=48.29 ps=48.29   $ 20 uA, low vdsat for the tail
+xm5 tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=404 l=2 nf=8 ad=58.58 as=58.58 pd=406.32 ps=406.32   $ 8.4 times xm6, about 168 uA
 
 * Output stage
-xm7 out first vss vss sky130_fd_pr__nfet_01v8 w=166.68 l=1 nf=36 ad=24.1686 as=24.1686 pd=177.12 ps=177.12   $ width set by the sizing tool, l=1 for gain
-xm8 out ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=544.96 l=2 nf=104 ad=79.0192 as=79.0192 pd=575.12 ps=575.12   $ 11.4 times xm6, about 227 uA
+xm7 out first vss vss sky130_fd_pr__nfet_01v8 w=166.68 l=1 nf=12 ad=24.1686 as=24.1686 pd=170.16 ps=170.16   $ width set by the sizing tool, l=1 for gain
+xm8 out ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=544.96 l=2 nf=11 ad=79.0192 as=79.0192 pd=548.15 ps=548.15   $ 11.4 times xm6, about 227 uA
 
 * Nulling resistor
 * The kit's res_high_po_0p35 wrapper ignores mult, so the four segments are separate instances.
@@ -32,7 +33,7 @@ xrz4 first mid vss sky130_fd_pr__res_high_po_0p35 l=0.52
 * The switch is shorted in fast mode and is an lvt device to keep its resistance low at ss_cold.
 xrs1 mid zero vss sky130_fd_pr__res_high_po_0p35 l=0.4   $ two in parallel, about 680 ohm
 xrs2 mid zero vss sky130_fd_pr__res_high_po_0p35 l=0.4
-xms mid fast zero vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32   $ well below xrz at ss_cold
+xms mid fast zero vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ well below xrz at ss_cold
 
 * Miller capacitor
 xcc zero out sky130_fd_pr__cap_mim_m3_1 w=58 l=58   $ 6.8 pF, the top of the sizing range, because noise binds

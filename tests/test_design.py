@@ -50,3 +50,36 @@ def test_unit_interval_round_trip():
     assert variable.value(0.5) == pytest.approx(128)
     assert variable.unit(128) == pytest.approx(0.5)
     assert variable.value(2) == pytest.approx(256)
+
+
+def test_mirror_choice_sets_the_model_of_both_devices():
+    cells = design.read_cells()
+    regular = design.choose(cells, {"mirror": "regular"})
+    assert design.chosen(regular) == {"mirror": "regular"}
+    for device in ("xm3", "xm4"):
+        assert " sky130_fd_pr__nfet_01v8 " in line_of(regular["ota"], device)
+    assert line_of(regular["ota"], "xm1") == line_of(cells["ota"], "xm1")
+    assert design.chosen(design.choose(regular, {"mirror": "lvt"})) == {"mirror": "lvt"}
+
+
+def test_unknown_choice_fails():
+    with pytest.raises(design.DesignError, match="no option"):
+        design.choose(design.read_cells(), {"mirror": "nokit"})
+
+
+def test_autozero_switch_is_a_variable_of_the_sampler():
+    cells = design.read_cells()
+    changed = design.apply(cells, {"autozero_w": 6})
+    for device in ("xmaz1", "xmaz2"):
+        assert "w=6 " in line_of(changed["sampler"], device)
+    assert design.current(changed)["autozero_w"] == pytest.approx(6)
+
+
+def test_a_pattern_sets_every_matching_device():
+    cells = design.read_cells()
+    changed = design.apply(cells, {"rz_l": 1.5})
+    segments = [line for line in changed["ota"].splitlines() if line.startswith("xrz")]
+    assert len(segments) >= 4
+    assert all(" l=1.5" in line for line in segments)
+    with pytest.raises(design.DesignError, match="no device matches"):
+        design.devices(CASE, ["xq*"])

@@ -41,9 +41,56 @@ def test_a_missing_figure_is_binding(missing):
     assert where == "tt/fast"
 
 
-def test_circuit_strips_control_title_and_includes(tmp_path):
-    deck = tmp_path / "bench.sp"
-    deck.write_text("Title line\nr1 a 0 1k\n.include spice/ibahold.spice\n.control\nop\n.endc\n.end\n")
-    body = evaluate.circuit(deck)
-    assert "Title" not in body and ".control" not in body and "op" not in body.split()
-    assert "r1 a 0 1k" in body and ".include" not in body
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"])
+@pytest.mark.parametrize("margin, inside", [(50.0, False), (54.9, False), (62.0, True), (70.1, False), (77.0, False)])
+def test_track_margin_window_error(corner, margin, inside):
+    items = evaluate.judge(corner, "slow", dict(GOOD, pm_track=margin))
+    window = [error for spec, _, error in items if spec in ("pm_track_low", "pm_track_high")]
+    assert len(window) == 2
+    if inside:
+        assert max(window) <= 0
+    else:
+        assert max(window) > 0
+
+
+def test_bench_deck_includes_the_body_unchanged(tmp_path):
+    text = evaluate.bench_deck("Title", "* header\n", "slow", evaluate.SETTLE_BODY)
+    assert text.startswith("Title\n* header\n.param fast=0 period=1000n step=1n\n")
+    assert f".include {evaluate.SETTLE_BODY}\n" in text
+    assert ".include cells.spice\n" in text
+    assert "sizing_run_complete" in text
+
+
+def test_benches_cover_every_corner_and_mode():
+    assert evaluate.benches_for("tt", "fast") == ["loops", "settle", "memory", "noise", "supply", "switch"]
+    assert evaluate.benches_for("ff_hot", "slow") == ["loops", "settle", "memory", "noise"]
+
+
+def test_run_bench_clears_old_records_and_refuses_a_failed_analysis(tmp_path):
+    body = tmp_path / "body.sp"
+    body.write_text("* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "settle.dat").write_text("time vout\n0 1\n1 1\n")
+    cells = {name: f"* {name}\n" for name in evaluate.design.LEAVES}
+    output = evaluate.run_bench(folder, "divider", "Divider", "", cells, "fast", body)
+    assert "v(b) = 5.0000000000e-01" in output
+    assert not (folder / "settle.dat").exists()
+    body.write_text("* no analysis\nv1 a 0 1\nr1 a 0 1k\n.control\ntran 1n 10n\nwrdata x.dat v(nowhere)\n.endc\n")
+    with pytest.raises(evaluate.spice.SpiceError):
+        evaluate.run_bench(folder, "broken", "Broken", "", cells, "fast", body)
+
+
+def test_final_table_shows_every_specification_at_every_corner_and_mode():
+    from sizing.__main__ import table
+
+    items = []
+    for corner in ("tt", "ff_hot"):
+        for mode in ("fast", "slow"):
+            items += evaluate.judge(corner, mode, dict(GOOD, pm_track=50.0))
+    lines = table(items, ["tt", "ff_hot"], ["fast", "slow"]).splitlines()
+    assert lines[0].split() == ["tt/fast", "tt/slow", "ff_hot/fast", "ff_hot/slow"]
+    rows = {line.split()[0]: line.split()[1:] for line in lines[1:]}
+    assert set(rows) == {spec for spec, _, _ in items}
+    assert all(float(value) > 0 for value in rows["pm_track_low"])
+    assert rows["supply"][2:] == ["-", "-"]

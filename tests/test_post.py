@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from sizing import post
+from measure import post
 
 VDD = 1.8
 
@@ -108,4 +108,54 @@ def test_loop_refuses_a_switch_that_is_off(tmp_path, capsys):
 
 def test_missing_data_fails(tmp_path, capsys):
     assert post.main(["--dir", str(tmp_path), "settle", "--early-ns", "80", "--late-ns", "2000"]) == 1
+    assert "error" in capsys.readouterr().err
+
+
+def offset_record(held_offset, ota_offset):
+    """Three fast samples of 0.8 V; X sits `ota_offset` above vcmf in track, after a first track at 0.9 V."""
+    time = np.arange(0, 600e-9 + 1e-12, 0.1e-9)
+    phase = time % 200e-9
+    clock = np.where(phase < 100e-9, VDD, 0.0)
+    p1e = np.where((phase > 0.5e-9) & (phase < 100.5e-9), VDD, 0.0)
+    vcmf = np.full_like(time, 0.6)
+    x = np.where(time < 200e-9, 0.9, 0.6 + ota_offset)
+    vout = np.where(clock > 0, 0.6, 0.8 + held_offset)
+    return {"time": time, "vout": vout, "clk": clock, "vdd": np.full_like(time, VDD), "vin": np.full_like(time, 0.8),
+            "speed": np.full_like(time, VDD), "p1e": p1e, "x": x, "vcmf": vcmf}
+
+
+def test_offset_prints_both_offsets(tmp_path, capsys):
+    write(tmp_path / "offset.dat", offset_record(2.1e-3, -4.5e-3))
+    assert post.main(["--dir", str(tmp_path), "offset"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["offset_mv"]) == pytest.approx(2.1, abs=1e-6)
+    assert float(printed["ota_offset_mv"]) == pytest.approx(-4.5, abs=1e-6)
+
+
+def test_offset_needs_the_track_nodes(tmp_path, capsys):
+    record = offset_record(2.1e-3, -4.5e-3)
+    del record["x"]
+    write(tmp_path / "offset.dat", record)
+    assert post.main(["--dir", str(tmp_path), "offset"]) == 1
+    assert "no column 'x'" in capsys.readouterr().err
+
+
+def startup_record(vcmf_tau):
+    time = np.linspace(0, 40e-6, 8001)
+    idd = 450e-6 * np.clip(time / 9e-6, 0, 1) ** 4
+    vcmf = 0.6 * (1 - np.exp(-time / vcmf_tau))
+    return {"time": time, "idd": idd, "vcmf": vcmf}
+
+
+def test_startup_watches_current_and_common_mode(tmp_path, capsys):
+    write(tmp_path / "startup.dat", startup_record(3e-6))
+    assert post.main(["--dir", str(tmp_path), "startup", "--ramp-end-us", "10"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["settle_us"]) == 0
+    assert float(printed["vcmf_settle_us"]) == pytest.approx(3 * math.log(600) - 10, abs=0.02)
+
+
+def test_startup_refuses_a_common_mode_still_moving(tmp_path, capsys):
+    write(tmp_path / "startup.dat", startup_record(20e-6))
+    assert post.main(["--dir", str(tmp_path), "startup", "--ramp-end-us", "10"]) == 1
     assert "error" in capsys.readouterr().err

@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sizing import measure, post  # noqa: E402
+from measure import held, loop, wrdata  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "ibahold"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -107,7 +107,7 @@ def simulate(bench):
 def loop_plot(folder, target):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     for tag, label in (("track", "track loop"), ("hold_0.85", "hold loop, vout 0.85 V")):
-        freq, gain = post.loop_gain(folder, tag)
+        freq, gain = loop.loop_gain(folder, tag)
         top.semilogx(freq, 20 * np.log10(np.abs(gain)), label=label)
         bottom.semilogx(freq, np.degrees(np.unwrap(np.angle(gain))), label=label)
     top.axhline(0, color="grey", linewidth=0.5)
@@ -125,8 +125,8 @@ def loop_plot(folder, target):
 
 
 def held_plot(folder, target):
-    _, columns = measure.read_wrdata(folder / "function.dat")
-    holds = post.held_values(columns, folder / "function.dat", 400e-9)
+    _, columns = wrdata.read_wrdata(folder / "function.dat")
+    holds = held.held_values(columns, folder / "function.dat", 400e-9)
     figure, axes = plt.subplots(figsize=(6, 3.5))
     for fast, label in ((True, "5 MS/s"), (False, "1 MS/s")):
         inputs = [hold["input"] for hold in holds if hold["fast"] == fast]

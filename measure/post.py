@@ -7,11 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from sizing import measure
-from sizing.measure import MeasureError
-
-FAST_SETTLE = 80e-9
-SLOW_SETTLE = 400e-9
+from measure import MeasureError
+from measure.held import held_values, memory_spread, track_offset
+from measure.loop import loop_margin
+from measure.waveform import average, margin_from_overshoot, settle_time, settle_within, settling_error, undershoot
+from measure.wrdata import column, read_wrdata
 
 
 def run_dir(args):
@@ -27,33 +27,10 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def loop_gain(folder, tag):
-    """Frequencies and complex loop gain of one Middlebrook probe pair of records."""
-    path_v, path_i = folder / f"loop_v_{tag}.dat", folder / f"loop_i_{tag}.dat"
-    _, run_v = measure.read_wrdata(path_v)
-    _, run_i = measure.read_wrdata(path_i)
-    freq = measure.column(run_v, "frequency", path_v)
-    if not np.array_equal(freq, measure.column(run_i, "frequency", path_i)):
-        raise MeasureError(f"{path_v} and {path_i} have different frequencies")
-    get_v = lambda name: measure.column(run_v, name, path_v)
-    get_i = lambda name: measure.column(run_i, name, path_i)
-    tv, ti = measure.injection_ratios(
-        get_v("vdr") + 1j * get_v("vdi"),
-        get_v("vlr") + 1j * get_v("vli"),
-        get_i("ipr") + 1j * get_i("ipi"),
-    )
-    return freq, measure.middlebrook(tv, ti)
-
-
-def loop_margin(folder, tag):
-    """Phase margin and crossover of one Middlebrook probe pair of records."""
-    return measure.phase_margin(*loop_gain(folder, tag))
-
-
 def check_switches_on(folder, tag, minimum):
     """Refuse an operating point whose boosted switch is off."""
     path = folder / f"op_{tag}.dat"
-    names, columns = measure.read_wrdata(path, min_rows=1)
+    names, columns = read_wrdata(path, min_rows=1)
     gates = [name for name in names if name.startswith("gate_")]
     if not gates:
         raise MeasureError(f"{path}: no boosted-gate voltage")
@@ -85,13 +62,13 @@ def post_loop(args):
 
 def step_margin(tag, path):
     """Overshoot of the loop's response to a step injected at the probe."""
-    _, columns = measure.read_wrdata(path)
-    time = measure.column(columns, "time", path)
-    output = measure.column(columns, "vout", path)
-    overshoot = measure.undershoot(time, output, probe_step_time(time))
+    _, columns = read_wrdata(path)
+    time = column(columns, "time", path)
+    output = column(columns, "vout", path)
+    overshoot = undershoot(time, output, probe_step_time(time))
     print(f"overshoot_{tag}_pct = {overshoot * 100:.4g}")
     if overshoot > 1e-4:
-        print(f"pm_step_{tag}_deg = {measure.margin_from_overshoot(overshoot):.4g}")
+        print(f"pm_step_{tag}_deg = {margin_from_overshoot(overshoot):.4g}")
 
 
 def probe_step_time(time):
@@ -101,69 +78,39 @@ def probe_step_time(time):
 
 def transient(folder, name):
     path = folder / name
-    names, columns = measure.read_wrdata(path)
+    _, columns = read_wrdata(path)
     return path, columns
+
+
+def settle_error(path, early_ns, late_ns, holds):
+    """Worse settling error in volts of the last holds of a record with vout, clk and vdd."""
+    _, columns = read_wrdata(path)
+    time = column(columns, "time", path)
+    threshold = 0.5 * float(np.max(column(columns, "vdd", path)))
+    return settling_error(
+        time,
+        column(columns, "vout", path),
+        column(columns, "clk", path),
+        threshold,
+        early_ns * 1e-9,
+        late_ns * 1e-9,
+        holds,
+    )
+
+
+def supply_current(path, period_ns, periods):
+    """Average supply current in amperes over the last periods of a record with idd."""
+    _, columns = read_wrdata(path)
+    time = column(columns, "time", path)
+    stop = time[-1]
+    start = stop - periods * period_ns * 1e-9
+    return average(time, column(columns, "idd", path), start, stop)
 
 
 def post_settle(args):
     folder = run_dir(args)
-    path, columns = transient(folder, args.data)
-    time = measure.column(columns, "time", path)
-    threshold = 0.5 * float(np.max(measure.column(columns, "vdd", path)))
-    error = measure.settling_error(
-        time,
-        measure.column(columns, "vout", path),
-        measure.column(columns, "clk", path),
-        threshold,
-        args.early_ns * 1e-9,
-        args.late_ns * 1e-9,
-        args.holds,
-    )
+    error = settle_error(folder / args.data, args.early_ns, args.late_ns, args.holds)
     emit(args.name, abs(error) * 1e3)
-
-
-def held_values(columns, path, skip):
-    """Held value, input and mode of every hold after `skip` seconds."""
-    time = measure.column(columns, "time", path)
-    vout = measure.column(columns, "vout", path)
-    vin = measure.column(columns, "vin", path)
-    clock = measure.column(columns, "clk", path)
-    speed = measure.column(columns, "speed", path)
-    threshold = 0.5 * float(np.max(measure.column(columns, "vdd", path)))
-    falls = measure.crossings(time, clock, threshold, falling=True)
-    rises = measure.crossings(time, clock, threshold, falling=False)
-    holds = []
-    for edge in falls[falls > skip]:
-        fast = measure.value_at(time, speed, edge) > threshold
-        instant = edge + (FAST_SETTLE if fast else SLOW_SETTLE)
-        if np.any((rises > edge) & (rises < instant)):
-            raise MeasureError(f"the hold at {edge:.4g} s is shorter than its settling time")
-        holds.append(
-            {
-                "edge": edge,
-                "fast": fast,
-                "input": measure.value_at(time, vin, edge),
-                "held": measure.value_at(time, vout, instant),
-            }
-        )
-    if not holds:
-        raise MeasureError(f"{path}: no holds after {skip:.4g} s")
-    return holds
-
-
-def memory_spread(holds, step=0.05):
-    """Largest spread of held values of one level reached from different levels."""
-    groups = {}
-    for previous, current in zip(holds, holds[1:]):
-        if previous["fast"] != current["fast"]:
-            continue
-        key = (current["fast"], round(current["input"] / step))
-        start = round(previous["input"] / step)
-        groups.setdefault(key, {})[start] = current["held"] - current["input"]
-    spreads = [max(values.values()) - min(values.values()) for values in groups.values() if len(values) > 1]
-    if not spreads:
-        raise MeasureError("no level was reached from two different levels")
-    return max(spreads)
 
 
 def post_function(args):
@@ -187,29 +134,28 @@ def post_offset(args):
     holds = held_values(columns, path, args.skip_ns * 1e-9)
     last = holds[-1]
     emit("offset_mv", (last["held"] - last["input"]) * 1e3)
+    emit("ota_offset_mv", track_offset(columns, path, last["edge"], args.before_ns * 1e-9) * 1e3)
 
 
 def post_supply(args):
     folder = run_dir(args)
-    path, columns = transient(folder, args.data)
-    time = measure.column(columns, "time", path)
-    current = measure.column(columns, "idd", path)
-    stop = time[-1]
-    start = stop - args.periods * args.period_ns * 1e-9
-    emit("idd_ma", measure.average(time, current, start, stop) * 1e3)
+    emit("idd_ma", supply_current(folder / args.data, args.period_ns, args.periods) * 1e3)
 
 
 def post_startup(args):
     folder = run_dir(args)
     path, columns = transient(folder, args.data)
-    time = measure.column(columns, "time", path)
-    current = measure.column(columns, "iota", path)
-    settle = measure.settle_time(time, current, args.tolerance, args.ramp_end_us * 1e-6)
-    emit("settle_us", settle * 1e6)
+    time = column(columns, "time", path)
+    ramp_end = args.ramp_end_us * 1e-6
+    current = column(columns, "idd", path)
+    emit("settle_us", settle_time(time, current, args.tolerance, ramp_end) * 1e6)
+    vcmf = column(columns, "vcmf", path)
+    emit("vcmf_v", vcmf[-1])
+    emit("vcmf_settle_us", settle_within(time, vcmf, args.vcmf_band_mv * 1e-3, ramp_end) * 1e6)
 
 
 def parser():
-    top = argparse.ArgumentParser(prog="python3 -m sizing.post")
+    top = argparse.ArgumentParser(prog="python3 -m measure.post")
     top.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     kinds = top.add_subparsers(dest="kind", required=True)
 
@@ -234,6 +180,7 @@ def parser():
     offset = kinds.add_parser("offset")
     offset.add_argument("--data", default="offset.dat")
     offset.add_argument("--skip-ns", type=float, default=0.0)
+    offset.add_argument("--before-ns", type=float, default=1.0, help="read X this long before p1e falls")
     offset.set_defaults(run=post_offset)
 
     supply = kinds.add_parser("supply")
@@ -246,6 +193,7 @@ def parser():
     startup.add_argument("--data", default="startup.dat")
     startup.add_argument("--ramp-end-us", type=float, required=True)
     startup.add_argument("--tolerance", type=float, default=0.02)
+    startup.add_argument("--vcmf-band-mv", type=float, default=1.0)
     startup.set_defaults(run=post_startup)
     return top
 

@@ -1,22 +1,29 @@
-On-resistance of the boosted switch
+Boosted switch on-resistance over the input range
 
-* The switch tracks for 100 ns while its input steps through 0.4 to 1.2 V
-* and 100 uA is drawn through it.
-
+* supply and clocks
 vsupply vsupply 0 {vdd}
 rsupply vsupply vdd 1
+vclk clks 0 pwl(0 0 5n 0 5.5n {vdd})
+rclk clks clk 100
+vclkb clkbs 0 pwl(0 {vdd} 5n {vdd} 5.5n 0)
+rclkb clkbs clkb 100
+
+* input levels from 0.4 to 1.2 V, 100 uA drawn from the sampling side
 vin in 0 pwl(0 0.4 20n 0.4 20.5n 0.6 35n 0.6 35.5n 0.8 50n 0.8 50.5n 1.0 65n 1.0 65.5n 1.2 80n 1.2)
-vclk clk 0 pwl(0 0 5n 0 5.5n {vdd})
-vclkb clkb 0 pwl(0 {vdd} 5n {vdd} 5.5n 0)
 iload out 0 100u
 cout out 0 2p
-xsw in out clk clkb vdd 0 bootswitch
+
+xdut in out clk clkb vdd 0 bootswitch
+
+.include spice/bootswitch.spice
 
 .options reltol=1e-5 method=gear
-
 .control
+save v(in) v(out)
 tran 0.05n 80n 0 0.1n
 let drop = v(in) - v(out)
+
+* read the drop at the end of each level
 meas tran drop_0p4 find drop at=19n
 meas tran drop_0p6 find drop at=34n
 meas tran drop_0p8 find drop at=49n
@@ -25,6 +32,5 @@ meas tran drop_1p2 find drop at=79n
 compose drops values $&drop_0p4 $&drop_0p6 $&drop_0p8 $&drop_1p0 $&drop_1p2
 let ron_max_ohm = vecmax(drops) / 100e-6
 print ron_max_ohm
-echo sizing_run_complete
 .endc
 .end

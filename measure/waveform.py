@@ -1,108 +1,10 @@
-"""Bench measurements"""
+"""Waveform measures"""
 
 import math
 
 import numpy as np
 
-
-class MeasureError(ValueError):
-    """A waveform or data file that cannot give the figure asked for."""
-
-
-def read_wrdata(path, min_rows=2):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path) as handle:
-            lines = [line for line in handle.read().splitlines() if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from error
-    if len(lines) < 1 + min_rows:
-        raise MeasureError(f"{path}: fewer than {min_rows} data rows")
-    names = lines[0].split()
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise MeasureError(f"{path}:{number}: {error}") from error
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: non-finite values")
-    columns = {}
-    for index, name in enumerate(names):
-        columns.setdefault(name, data[:, index])
-    return names, columns
-
-
-def column(columns, name, path="data"):
-    """One named column, or a clear error."""
-    if name not in columns:
-        raise MeasureError(f"{path}: no column {name!r} (have {', '.join(columns)})")
-    return columns[name]
-
-
-def middlebrook(tv, ti):
-    """Loop gain from the voltage and current injection ratios."""
-    tv = np.asarray(tv, dtype=complex)
-    ti = np.asarray(ti, dtype=complex)
-    return (tv * ti - 1.0) / (tv + ti + 2.0)
-
-
-def injection_ratios(v_driver, v_load, i_probe, i_injected=1.0):
-    """Tv and Ti of a probe whose source is + at the load side.
-
-    v_driver and v_load come from the voltage-injection run, i_probe (the
-    current from the load side through the probe to the driver side) from
-    the current-injection run, in which i_injected flows into the load node.
-    """
-    v_driver = np.asarray(v_driver, dtype=complex)
-    v_load = np.asarray(v_load, dtype=complex)
-    i_probe = np.asarray(i_probe, dtype=complex)
-    if np.any(v_load == 0):
-        raise MeasureError("load-side voltage is zero in the voltage-injection run")
-    tv = -v_driver / v_load
-    i_driver = -i_probe
-    i_load = i_driver + i_injected
-    if np.any(i_load == 0):
-        raise MeasureError("load current is zero in the current-injection run")
-    ti = -i_driver / i_load
-    return tv, ti
-
-
-def phase_margin(freq, gain):
-    """Phase margin in degrees at the first 0 dB crossing of a loop gain.
-
-    The phase is unwrapped from the lowest frequency, where a loop with
-    negative feedback starts near 0 degrees, so that a phase past -180
-    degrees gives a negative margin. Returns (margin, crossover frequency).
-    """
-    freq = np.asarray(freq, dtype=float)
-    gain = np.asarray(gain, dtype=complex)
-    if freq.ndim != 1 or freq.shape != gain.shape or freq.size < 3:
-        raise MeasureError("frequency and gain must be equal 1-D arrays of three points or more")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain))):
-        raise MeasureError("non-finite frequency or gain")
-    if np.any(np.diff(freq) <= 0):
-        raise MeasureError("frequencies must rise")
-    magnitude = np.abs(gain)
-    if magnitude[0] <= 1.0:
-        raise MeasureError("loop gain is below 0 dB at the lowest frequency")
-    below = np.nonzero(magnitude <= 1.0)[0]
-    if below.size == 0:
-        raise MeasureError("loop gain never falls to 0 dB")
-    phase = np.unwrap(np.angle(gain))
-    start = phase[0]
-    phase -= 2 * math.pi * round(start / (2 * math.pi))
-    index = below[0]
-    log_mag = np.log10(magnitude[index - 1 : index + 1])
-    log_freq = np.log10(freq[index - 1 : index + 1])
-    share = (0.0 - log_mag[0]) / (log_mag[1] - log_mag[0])
-    crossing = 10 ** (log_freq[0] + share * (log_freq[1] - log_freq[0]))
-    phase_at = phase[index - 1] + share * (phase[index] - phase[index - 1])
-    return 180.0 + math.degrees(phase_at), crossing
+from measure import MeasureError
 
 
 def crossings(time, signal, level, falling=True):
@@ -169,14 +71,21 @@ def average(time, signal, start, stop):
 
 def settle_time(time, signal, tolerance, start):
     """Time after `start` from which a signal stays within a share of its final value."""
+    final = float(np.asarray(signal, dtype=float)[-1])
+    if final == 0:
+        raise MeasureError("the final value is zero, so a relative band has no meaning")
+    return settle_within(time, signal, tolerance * abs(final), start)
+
+
+def settle_within(time, signal, band, start):
+    """Time after `start` from which a signal stays within `band` of its final value."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time[-1] <= start:
         raise MeasureError("the record ends before the start instant")
-    final = signal[-1]
-    if final == 0:
-        raise MeasureError("the final value is zero, so a relative band has no meaning")
-    outside = np.nonzero(np.abs(signal - final) > tolerance * abs(final))[0]
+    if not band > 0:
+        raise MeasureError("the band must be positive")
+    outside = np.nonzero(np.abs(signal - signal[-1]) > band)[0]
     if outside.size == 0:
         return 0.0
     last = outside[-1]

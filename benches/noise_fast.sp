@@ -1,0 +1,5 @@
+Output noise at 5 MS/s
+
+.param fast=1
+.include benches/noise.body.sp
+.end

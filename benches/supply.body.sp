@@ -1,0 +1,31 @@
+* Supply current with a moving input
+
+* supply and pins
+vsupply vsupply 0 {vdd}
+rsupply vsupply vdd 1
+vvin vins 0 sin(0.8 0.4 {0.26/period})
+rvin vins vin 200
+cvin vin 0 1p
+vvcm vcms 0 0.6
+rvcm vcms vcm 1k
+vclk clks 0 pulse({vdd} 0 {period/2} 0.5n 0.5n {period/2-0.5n} {period})
+rclk clks clk 100
+vspeed speeds 0 {fast*vdd}
+rspeed speeds speed 1k
+cload vout 0 1p
+
+xdut vdd 0 vin vcm clk speed vout ibahold
+
+.options reltol=1e-4 method=gear
+.csparam stop={12*period}
+.csparam step={step}
+
+.control
+save i(vsupply)
+let tstep = step / 5
+tran $&tstep $&stop 0 $&step
+set wr_singlescale
+set wr_vecnames
+let idd = -i(vsupply)
+wrdata supply.dat idd
+.endc
