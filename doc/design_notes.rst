@@ -109,3 +109,40 @@ Input pair wells
 ----------------
 
 With the input pair's wells on the tail, the lvt threshold at the fs process, 1.62 V and 105 C left the pair's drains less than a saturation voltage above the mirror, so ``settle_fast`` missed there by more than three times. The wells now go to vdd. The body effect raises the pair's source-gate drop and gives the pair back its headroom. The cost is more capacitance at X, since the gate-to-well capacitance is no longer bootstrapped by the tail, and 1 + Cp/Cs rose from 1.022 to 1.109 at tt. On the five corners ``memory`` at ss_hot reads 0.036 mV (``function`` by ``signoff sim``).
+
+Loop bench gate holders
+-----------------------
+
+The loop testbenches held each boosted gate at vin + vdd or vout + vdd through 100 Mohm, because the bootstrap capacitor is open at DC. The switch's DC equations also have a solution with the switch off, and ngspice found it at the fs process with 1.62 V and 105 C: the sampling switch's gate sat 0.31 V above vb, and ``loop_slow`` refused its operating point. Each gate is now driven through a voltage-controlled switch (1 ohm closed, 1 Tohm open) that its own phase closes, p1 for the sampling switch and p2 for the flip switch. Against the old holders every margin at the five corners is the same to three decimals. At fs, 1.62 V and 105 C ``loop_slow`` reads 66.7 and 74.3 degrees (track and hold) and ``loop_fast`` 66.4 and 78.7 degrees. The fs and sf runs were made from the ss_hot deck of ``signoff sim`` with the fs or sf model files, at high, nominal and low resistors and capacitors. With ``--at vdd=1.62,1.98 --at temp=-40,105`` on the five corners, all 40 runs converge, with the lowest track margin 64.2 degrees at ff, 1.62 V and 105 C.
+
+Phase timing
+------------
+
+The first phase generator's delay stages were 0.5 um long, and p1 falling to p2 rising took only 0.394 ns at ff_cold. The p2 delay devices are now 1 um long and the p1 delay devices 0.8 um. The ``phases`` testbench measures the gaps at half the supply, and it counts the lead of the auto-zero phase from the later of the p1e fall and the p1eb rise, because the auto-zero switch is a transmission gate that opens only once both have moved. ``signoff sim`` of ``phases`` at the five corners gives the following.
+
+======================  ====================  ===============
+Figure                  Worst                 Row
+======================  ====================  ===============
+Shortest gap            0.727 ns at ff_cold   at least 0.5 ns
+Longest gap             1.746 ns at ss_hot    at most 3 ns
+Auto-zero lead over p1  0.517 ns at ff_cold   at least 0.3 ns
+======================  ====================  ===============
+
+The 3 ns bound keeps the phases within the 3 ns that the hold budget leaves them out of 80 ns at ss_cold. At the fs and sf crossings the shortest gap is 0.78 ns and the shortest lead 0.56 ns.
+
+Drawn OTA and switch
+--------------------
+
+``layout/core.tcl`` draws both blocks from the PDK's device generators, and ``signoff/ota.toml`` and ``signoff/bootswitch.toml`` pass DRC and LVS on them. ``signoff/ibahold.toml`` simulates both extractions, the switch in both of its places. Four changes to the schematic came with the drawing.
+
+1. The estimated wire loads of the OTA (20 fF on out, 10 fF on first and on tail) were removed, because LVS refuses ideal elements and the extraction now gives the loads. It gives about 300 fF on out, 150 fF on first and 210 fF on tail. The sizing tool's schematic testbenches no longer see any of these.
+2. The slow-mode resistor segments were lengthened from 0.4 to 0.52 um, since 0.5 um and less fails the poly rule P+poly.1a. The slow-mode resistance rose from about 515 to 590 ohm and the slow-mode margin at tt from 78.2 to 79.2 degrees (a unity-gain testbench of the OTA alone).
+3. The first drawing put Cc over the current sources with its bottom plate on out. The extraction then held 90 fF from out to ibias, and ``settle_fast`` at ss_hot rose to 0.529 mV with ``droop`` at 0.533 mV there. Deleting that one capacitor from the extracted netlist brought ``settle_fast`` back to 0.016 mV, so the output step upset the shared gate of M5 and M8, which only the reference diode restores. The capacitor is now connected with its bottom plate on the quiet zero node. ``settle_fast`` at ss_hot then read 0.236 mV.
+4. About 47 fF from out to ibias remained in M8's own drain wiring, and ``memory`` at ss_hot read 0.182 mV in ``function``. Deleting the out or the ibias couplings from the extraction gave 0.049 and 0.052 mV. A capacitor from ibias to vdd was tried by adding it to the extracted netlist: 5 pF gave 0.101 mV and 20 pF 0.047 mV. The OTA now has a pfet_01v8_lvt capacitor of 360 by 8 um (about 20 pF) on the gate, drawn as four units so that no diffusion lies 15 um from its ring. With it ``memory`` reads 0.052 mV at worst (ss_cold), ``settle_fast`` 0.120 mV at worst (ff_hot) and ``droop`` 0.126 mV at ff_hot, all with ``signoff sim`` at the five corners on the extracted core. The capacitor also filters the bias block's noise, which now adds at most 5 uV a device to the estimate, against 15 uV before.
+
+On the extracted core the noise estimate is lower than on the schematic (162.2 against 173.3 uV at tt, 105 C, fast mode), because the extracted wiring adds capacitance at out.
+
+Settling at the fs crossing
+---------------------------
+
+With both blocks extracted, ``settle_fast`` at the fs process with high resistors and capacitors, 1.62 V and 105 C read 0.527 mV. The 0.4 to 1.2 V hold was still 132 mV short 40 ns into the hold, so the output was slew limited: that crossing has the slow PMOS, the lowest bias current and the largest Cc. Widening the tail device in the extracted netlist from 404 to 444 um gave 0.070 mV and to 480 um 0.280 mV, where the faster step overshoots. The tail device is now 444 um, by hand after the sizing run, and ``settle_fast`` there reads 0.316 mV on the redrawn layout. ``memory`` at the same crossing then read 0.110 mV, so both devices of the auto-zero switch were widened from 8 to 10 um (12 um gave 0.042 mV with 0.5 mV more injection at tt). The crossing is kept as the sign-off corner ``fs_hot`` with the project row ``settle_fast_fs_hot`` at both supply ends. At the six corners on the extracted core (``signoff sim`` of every row's testbench), ``memory`` reads 0.058 mV at worst (fs_hot), ``settle_fast`` 0.316 mV (fs_hot), the held-value error 4.06 mV (ff_cold) and the fast-mode supply current 0.551 mA (ff_cold).

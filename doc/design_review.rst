@@ -74,3 +74,63 @@ Cases 11 and 12 come from a second reading of the plan, made the same way.
      - high
      - The project row ``memory`` limits ``function.memory_mv`` to 0.1 mV at every corner, measured in both modes.
      - ``memory`` in ``signoff/ibahold.toml``. Its extracted form follows the layout.
+
+Review of the first cut
+-----------------------
+
+The first cut on transistors was reviewed with the project's testbenches run on the schematic at the locked corners and at crossings of the supply, temperature and process ranges. The findings are numbered as in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The output stage was budgeted as 53 uV, but its noise integrates to gamma (1 + gm8/gm7) kT/CL, raised by the nulling resistor with M7's gate capacitance. The old estimate was 194 uV.
+     - high
+     - One estimate by device, with five recorded changes of the circuit. The estimate is still above 120 uV, and M8 on its own bias is not built.
+     - ``tests/test_noise.py``, ``noise_fast`` and ``noise_slow`` with the project rows ``noise_estimate_fast`` and ``noise_estimate_slow``, which stand unmet in ``signoff/pending``.
+   * - 12
+     - M5 and M8 mirror the reference diode through the unfiltered ibias gate, which adds about 50 uV of bias noise.
+     - high
+     - A capacitor of about 20 pF from ibias to vdd, which the drawn OTA also needed for track memory.
+     - The per-device breakdown of ``noise_fast`` (at most 5 uV a bias device).
+   * - 13
+     - The tool divided all track noise by beta and integrated 1/f noise from 10 kHz.
+     - medium
+     - One estimate, with the X side scaled by 1 + Cp/Cs, the vb side one for one and correlated-double-sampling weighting, shared by the tool and the noise testbenches.
+     - ``test_rc_gives_kt_over_c`` (kT/C at 105 C within 3 percent) and the other cases of ``tests/test_noise.py``.
+   * - 14
+     - At fs, 1.62 V and 105 C the input pair falls into triode, and ``settle_fast`` reads 1.76 mV.
+     - high
+     - The pair's wells go to vdd.
+     - The crossing table and the project row ``settle_fast_fs_hot``.
+   * - 15
+     - The search ran at tt only, and the lvt mirror and the 8 um auto-zero switch were set by hand after it.
+     - medium
+     - The tool runs the five corners in both modes, with the mirror as a fixed input and the auto-zero width as a variable.
+     - ``sizing/corners.log`` (one evaluation of the present sizes). The 300-evaluation search is pending.
+   * - 16
+     - The loop testbenches' 100 Mohm gate holders let ``loop_slow`` find an operating point with the sampling switch off at fs, 1.62 V and 105 C.
+     - medium
+     - Each boosted gate is driven through a switch that its own phase closes.
+     - ``loop_fast`` and ``loop_slow`` in the crossing table.
+   * - 17
+     - When vcm rises with vdd over 10 us, vcmf is still 45 to 77 mV low when ``ready`` would rise.
+     - medium
+     - The ``startup`` testbench watches vcmf as well as the supply current. The filter bypass comes with the control logic.
+     - ``startup``. The bypass is pending with the control logic.
+   * - 18
+     - p1 falling to p2 rising takes 0.394 ns at ff_cold against 0.5 ns.
+     - low
+     - Longer delay stages in the phase generator.
+     - ``phases`` with the project rows ``phase_nonoverlap``, ``phase_nonoverlap_max`` and ``phase_p1e_lead``.
+   * - 19
+     - Benches called the optimizer's post script, the tool edited deck text, and fast and slow decks repeated each other.
+     - low
+     - A ``measure`` package, one deck body a bench family, sizes passed in an included file, and the start-up deck including the top level.
+     - ``test_benches_take_their_measurements_from_the_measure_package`` and the tool's tests.

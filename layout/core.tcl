@@ -391,10 +391,16 @@ proc draw_ota {} {
 
     # Place the reference diode between the tail and the output load
     set sources $floor
-    start_row 26.3 {tail 0.8 ibias 0.5 out 0.8 vdd 0.8} {ibias 0.5}
-    device xm5 pfet_lvt 50.5 2 8 {tail ibias vdd vdd} 0.5
+    # Keep the out drops off the ibias track, with vdd between them, because ibias is stiff only
+    # through the reference diode and a few femtofarads from out upset settle_fast at ss_hot
+    start_row 28.8 {out 0.8 tail 0.8 vdd 0.8 ibias 0.5} {ibias 0.5}
+    device xm5 pfet_lvt 55.5 2 8 {tail ibias vdd vdd} 0.5
     device xm6 pfet_lvt 48 2 1 {ibias ibias vdd vdd} 0.5
     device xm8 pfet_lvt 49.54 2 11 {out ibias vdd vdd} 0.5
+    # Split the gate capacitor so that no diffusion lies 15 um from its own ring
+    foreach unit {1 2 3 4} {
+        device xcap_$unit pfet_lvt 45 8 2 {vdd ibias vdd vdd} 0.5
+    }
     finish_row
     set origin {0.0 0.0}
 
@@ -409,22 +415,24 @@ proc draw_ota {} {
     identify xcc
     puts [format "  xcc at x = %.3f um, y = %.3f um" $mim_x $mim_y]
 
-    # Take the top plate to the zero spine on metal4
-    set stack [dict get $spines zero]
+    # Take the top plate to the out spine on metal4
+    # The bottom plate faces the ibias gates below, so it is put on the quiet zero node. On out it
+    # coupled 90 fF of the output step onto ibias, whose slow recovery missed settle_fast at ss_hot.
+    set stack [dict get $spines out]
     rect metal4 [expr {$stack - 0.3}] [expr {$mim_y - 0.4}] [expr {$plate + 0.6}] [expr {$mim_y + 0.4}]
     rect metal3 [expr {$stack - 0.3}] [expr {$mim_y - 0.3}] [expr {$stack + 0.3}] [expr {$mim_y + 0.3}]
     rect via3 [expr {$stack - 0.16}] [expr {$mim_y - 0.16}] [expr {$stack + 0.16}] [expr {$mim_y + 0.16}]
     rect via2 [expr {$stack - 0.14}] [expr {$mim_y - 0.14}] [expr {$stack + 0.14}] [expr {$mim_y + 0.14}]
     rect metal2 [expr {$stack - 0.15}] [expr {$mim_y - 0.2}] [expr {$stack + 0.15}] [expr {$mim_y + 0.2}]
-    dict lappend reach zero $mim_y
+    dict lappend reach out $mim_y
 
-    # Take the bottom plate to the out spine through a metal3 tab
-    set tab_x [dict get $spines out]
+    # Take the bottom plate to the zero spine through a metal3 tab
+    set tab_x [dict get $spines zero]
     set tab_y [expr {$mim_y - 2.0}]
     rect metal3 [expr {$tab_x - 0.3}] [expr {$tab_y - 0.3}] [expr {$plate + 0.2}] [expr {$tab_y + 0.3}]
     rect via2 [expr {$tab_x - 0.14}] [expr {$tab_y - 0.14}] [expr {$tab_x + 0.14}] [expr {$tab_y + 0.14}]
     rect metal2 [expr {$tab_x - 0.15}] [expr {$tab_y - 0.2}] [expr {$tab_x + 0.15}] [expr {$tab_y + 0.2}]
-    dict lappend reach out $tab_y
+    dict lappend reach zero $tab_y
 
     # Enclose the block in a substrate guard ring on vss
     set ring_left [expr {[dict get $spines zero] - 1.5}]

@@ -85,8 +85,10 @@ def device_name(vector):
     name = re.sub(r"^onoise[._]", "", vector)
     name = re.sub(r"^[a-z]\.", "", name)
     parts = name.split(".")
-    while len(parts) > 1 and re.fullmatch(r"msky130.*|x\d+|rbody|rhead|[a-z]?sky130.*", parts[-1]):
+    if len(parts) > 1 and re.fullmatch(r"m?sky130.*", parts[-1]):
         parts.pop()
+    if len(parts) > 2 and parts[-1] in ("rbody", "rhead") and re.fullmatch(r"x\d+", parts[-2]):
+        parts = parts[:-2]
     return ".".join(parts)
 
 

@@ -84,7 +84,7 @@ def test_corner_names_avoid_the_locked_ones():
 
 def test_rows_come_from_the_configuration():
     config = crossings.read_config(crossings.CONFIG)
-    assert [row.name for row in crossings.rows_of(config, "settle_fast")] == ["settle_fast"]
+    assert [row.name for row in crossings.rows_of(config, "settle_fast")] == ["settle_fast", "settle_fast_fs_hot"]
     assert crossings.rows_of(config, "settle_fast")[0].limit == "at most 0.5 mV"
     assert {row.name for row in crossings.rows_of(config, "loop_slow")} == {"pm_hold_slow", "pm_track_slow"}
     assert {"function", "memory"} <= {row.name for row in crossings.rows_of(config, "function")}

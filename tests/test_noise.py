@@ -38,6 +38,11 @@ def test_stored_source_is_weighted_at_low_frequency(rc_raw):
     plain = noise.part(noise.read_raw(rc_raw), period=80e-9)["r1"]
     stored = noise.part(columns, period=80e-9)["rvcm"]
 
+    # an extracted OTA device counts as stored too
+    extracted = {name.replace("onoise_r1", "onoise.m.xota.x0.msky130_fd_pr__nfet_01v8"): value
+                 for name, value in noise.read_raw(rc_raw).items()}
+    assert noise.part(extracted, period=80e-9)["xota.x0"] == pytest.approx(stored)
+
     # a white source well above 1/T keeps most of its power
     assert 0.9 * plain < stored < plain
     assert noise.cds_weight(1e3, 80e-9) < 1e-6
@@ -102,3 +107,4 @@ def test_device_names():
     assert noise.device_name("onoise.m.xota.xm7.msky130_fd_pr__nfet_01v8") == "xota.xm7"
     assert noise.device_name("onoise_r.xota.xrz1.x0.rbody") == "xota.xrz1"
     assert noise.device_name("onoise_rvin") == "rvin"
+    assert noise.device_name("onoise.m.xota.x12.msky130_fd_pr__pfet_01v8_lvt") == "xota.x12"

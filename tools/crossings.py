@@ -322,21 +322,27 @@ def render(outcomes, head, changed, command_line):
     changes = (f" The work tree had uncommitted changes in {', '.join(folders)}, so the circuit is that commit"
                " with those changes.") if folders else ""
 
+    benches = list(dict.fromkeys(outcome.case.bench for outcome in outcomes))
     text = ["Crossings", "=========", "",
-            "The five sign-off corners hold the slow process with the supply low and the fast process with it high."
-            " The crossings below run the shortest testbenches of the track-and-hold at the corners that they leave"
-            " out: every transistor corner of the PDK (tt, ss, ff, sf, fs) at both supply ends (1.62 and 1.98 V) and"
-            " both temperature ends (-40 and 105 C), with typical resistors and capacitors, and then with both"
-            " resistors and capacitors at their high and at their low end. Each case is one ``signoff sim`` run on"
-            " the schematic, and each figure is judged against every row of the sign-off configuration that uses it."
-            " The cases run on a copy of the project, so edits made during the run cannot reach them.",
+            "The five corners of the specification pair the slow process with the low supply and the fast process with the high"
+            f" supply. This page holds one run of the track-and-hold's shortest testbenches ({', '.join(benches)}) at"
+            " the crossings of the supply, temperature and process ranges that those corners leave out. Every"
+            " transistor corner of the PDK (tt, ss, ff, sf and fs) is run at both supply ends (1.62 and 1.98 V) and"
+            " both temperature ends (-40 and 105 C), first with typical resistors and capacitors and then with both"
+            " at their high and at their low end.",
             "",
-            "Before the corners count as closed, you run the set once and keep a case that misses as a project row"
-            " or list it as pending. The rows function_tt and droop bind only at their named corners in sign-off,"
-            " so their readings here show how far from those corners the figure holds.",
+            "Each case is one ``signoff sim`` run with one ngspice thread on the netlists that the configuration names (the extraction of each drawn block), in a folder of its own"
+            " under ``build/crossings/runs``. The cases run on a copy of the project, so edits made during the run"
+            " cannot reach them. Each figure is judged against every row of the sign-off configuration that uses it."
+            " A case that crashed or gave no figure is a miss, and a case that signoff refused is not run.",
+            "",
+            "You run the set with ``make crossings``, which copies the work tree, or with"
+            " ``python3 tools/crossings.py --commit REV`` for a commit, and ``--table-only`` rewrites this page from"
+            " the last results. Run it once before the corners count as closed, and keep each case that misses as a"
+            " project row or list it as pending. The rows function_tt and droop bind only at their named corners in"
+            " sign-off, so here they show how far from those corners their figures hold.",
             "", "Run", "---", "",
-            f"The table comes from commit {head}.{changes} It was made by the command below, with one run folder and"
-            " one ngspice thread a case under ``build/crossings/``.",
+            f"The table comes from commit {head}.{changes} It was made by this command:",
             "", "::", "", f"   {command_line}", "",
             f"Of {len(by_case)} cases, {met} met every row, {len(by_case) - met - refused} missed at least one and"
             f" {refused} were not run.", ""]
@@ -344,17 +350,16 @@ def render(outcomes, head, changed, command_line):
     misses = [outcome for outcome in outcomes if outcome.status != "met"]
     text += ["Misses", "------", ""]
     if misses:
-        text += ["A case that crashed, timed out or gave no figure is a miss. A case that signoff refused is not run.", ""]
         header = ["Bench", "Process", "R and C", "vdd (V)", "Temp (C)", "Row", "Value", "Limit", "Status", "Reason"]
         lines = [[escape(outcome.case.bench), outcome.case.process, PASSIVE_WORDS[outcome.case.passives],
                   f"{outcome.case.vdd:g}", f"{outcome.case.temp:g}", escape(outcome.row or "none"), number(outcome.value),
-                  outcome.limit or "none", outcome.status, escape(outcome.reason[:240])] for outcome in misses]
+                  outcome.limit or "none", outcome.status, escape(outcome.reason)] for outcome in misses]
         text += simple_table(header, lines)
     else:
         text += ["Every case met every row.", ""]
 
     text += ["Cases", "-----", ""]
-    for bench in dict.fromkeys(outcome.case.bench for outcome in outcomes):
+    for bench in benches:
         text += [bench, "~" * len(bench), ""]
         used = rows.get(bench, {})
         if used:
