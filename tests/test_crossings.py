@@ -279,6 +279,7 @@ def test_main_reports_progress_and_keeps_every_case(tmp_path, monkeypatch, capsy
     monkeypatch.setattr(crossings, "WORK", tmp_path)
     monkeypatch.setattr(crossings, "run", fake_run)
     monkeypatch.setattr(crossings, "snapshot", fake_snapshot)
+    monkeypatch.setattr(crossings, "build_copy", lambda folder: None)
     table = tmp_path / "crossings.rst"
     code = crossings.main(["--benches", "droop", "--passives-on", "ss", "--jobs", "2", "--table", str(table)])
     out = capsys.readouterr().out

@@ -282,6 +282,14 @@ def snapshot(folder, revision=None, root=ROOT):
     return head.stdout.strip(), sorted(line[3:].strip('"') for line in changed.splitlines() if line[3:])
 
 
+def build_copy(folder):
+    """Build the copy, which draws the layouts that the configuration simulates."""
+    print("building the copy", flush=True)
+    built = subprocess.run(["make", "build"], cwd=folder, capture_output=True, text=True)
+    if built.returncode != 0:
+        raise SystemExit(f"error: make build failed in the copy:\n{built.stdout[-2000:]}{built.stderr[-2000:]}")
+
+
 # write the table
 
 
@@ -451,6 +459,8 @@ def main(argv=None):
 
     # copy the project and read its rows
     head, changed = snapshot(WORK / "tree", args.commit)
+
+    build_copy(WORK / "tree")
     config = read_config(CONFIG, root=WORK / "tree")
     rows = {bench: rows_of(config, bench) for bench in BENCHES}
     command_line = shlex.join(["python3", "tools/crossings.py", *argv])
