@@ -67,11 +67,13 @@ The table gives the figure of each row at each corner. Offset is the mean plus o
      - ss_hot
      - ff_cold
      - ff_hot
+     - fs_hot
      - Source
    * - function_tt
      - <= 12
      - mV
-     - 2.456
+     - 2.972
+     - 
      - 
      - 
      - 
@@ -80,71 +82,79 @@ The table gives the figure of each row at each corner. Offset is the mean plus o
    * - function
      - <= 12
      - mV
-     - 2.456
-     - 1.634
-     - 1.754
-     - 3.329
-     - 3.412
+     - 2.972
+     - 2
+     - 2.112
+     - 4.063
+     - 4.052
+     - 2.028
      - schematic
    * - settle_fast
      - <= 0.5
      - mV
-     - 0.05565
-     - 0.02628
-     - 0.01883
-     - 0.03678
-     - 0.06342
+     - 0.1109
+     - 0.1321
+     - 0.193
+     - 0.07546
+     - 0.1222
+     - 0.3163
      - schematic
    * - settle_slow
      - <= 0.5
      - mV
-     - 0.04475
-     - 0.04085
-     - 0.06957
-     - 0.0396
-     - 0.04333
+     - 0.09463
+     - 0.1418
+     - 0.1533
+     - 0.05617
+     - 0.08986
+     - 0.2052
      - schematic
    * - pm_hold_fast
      - >= 55
      - deg
-     - 81.6
-     - 89.38
-     - 80.8
-     - 82.51
-     - 77.52
+     - 80.34
+     - 86.36
+     - 79.45
+     - 81.03
+     - 75.19
+     - 78.76
      - schematic
    * - pm_hold_slow
      - >= 55
      - deg
-     - 79.16
-     - 82.29
-     - 76.09
-     - 81.3
-     - 75.11
+     - 77.5
+     - 79.95
+     - 74.06
+     - 79.61
+     - 73.15
+     - 73.42
      - schematic
    * - pm_track_fast
      - >= 45
      - deg
-     - 72.33
-     - 75.63
-     - 68.88
-     - 74.41
-     - 69.06
+     - 70.97
+     - 74.36
+     - 67.84
+     - 72.27
+     - 65.15
+     - 68.08
      - schematic
    * - pm_track_slow
      - >= 45
      - deg
-     - 73.52
-     - 76
-     - 69.33
-     - 76.21
-     - 68.93
+     - 71.47
+     - 74.06
+     - 66.86
+     - 74.08
+     - 65.94
+     - 66.39
      - schematic
    * - startup
      - <= 5
      - us
      - 0
-     - 1.331
+     - 1.794
+     - 0
      - 0
      - 0
      - 0
@@ -152,7 +162,8 @@ The table gives the figure of each row at each corner. Offset is the mean plus o
    * - offset
      - >= -12 and <= 12
      - mV
-     - 2.116 to 2.153
+     - 2.7 to 2.752
+     - 
      - 
      - 
      - 
@@ -165,12 +176,14 @@ The table gives the figure of each row at each corner. Offset is the mean plus o
      - 
      - 
      - 
-     - 0.06592
+     - 0.1304
+     - 
      - schematic
    * - supply_fast
      - <= 0.7
      - mA
-     - 0.4592
+     - 0.4596
+     - 
      - 
      - 
      - 
@@ -179,7 +192,8 @@ The table gives the figure of each row at each corner. Offset is the mean plus o
    * - supply_slow
      - <= 0.16
      - mA
-     - 0.112
+     - 0.1054
+     - 
      - 
      - 
      - 
@@ -188,16 +202,77 @@ The table gives the figure of each row at each corner. Offset is the mean plus o
    * - memory
      - <= 0.1
      - mV
-     - 0.03271
-     - 0.0241
-     - 0.04255
-     - 0.03195
-     - 0.04267
+     - 0.03314
+     - 0.04571
+     - 0.04553
+     - 0.02092
+     - 0.03109
+     - 0.05767
+     - schematic
+   * - phase_nonoverlap
+     - >= 0.5
+     - ns
+     - 1.091
+     - 1.628
+     - 1.586
+     - 0.7531
+     - 0.8775
+     - 1.358
+     - schematic
+   * - phase_nonoverlap_max
+     - <= 3
+     - ns
+     - 1.193
+     - 1.746
+     - 1.783
+     - 0.7901
+     - 0.9783
+     - 1.54
+     - schematic
+   * - phase_p1e_lead
+     - >= 0.3
+     - ns
+     - 0.7913
+     - 1.118
+     - 1.163
+     - 0.5283
+     - 0.6567
+     - 1.017
+     - schematic
+   * - noise_estimate_fast
+     - <= 120
+     - uV
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - schematic
+   * - noise_estimate_slow
+     - <= 120
+     - uV
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - schematic
+   * - settle_fast_fs_hot
+     - <= 0.5
+     - mV
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
      - schematic
 
-Run: ``signoff run signoff/ibahold.toml, commit b251da3``.
+Run: ``signoff run signoff/ibahold.toml, commit e888ea5+changes``.
 
-Every figure comes from the schematic, with junction areas on every device and estimated wire capacitance on the longer nets. No layout has been extracted yet.
+The OTA and the boosted switch are simulated from their extracted layouts (the Source column names what each row read). The phase generator, the sampling network and the bias are schematics with junction areas on every device and estimated wire capacitance on the longer nets. The corner fs_hot is the fs process with resistors and capacitors high at 1.62 V and 105 C, the crossing where the input pair had the least headroom.
 
 Curves
 ------
@@ -209,4 +284,11 @@ Curves
 Noise
 -----
 
-The noise rows come from the behavioural model, which is not built yet. ngspice has no periodic noise analysis, so any noise figure of this circuit is an estimate from ``.noise`` and kT/C.
+The noise rows of the specification come from the behavioural model, which is not built yet. ngspice has no periodic noise analysis, so any noise figure of this circuit is an estimate from ``.noise`` and kT/C. The transistor-level estimate (rows noise_estimate_fast and noise_estimate_slow) adds the output noise of the hold loop to the sampled noise of the track loop, with the auto-zeroed low-frequency noise weighted for correlated double sampling. It is above the specification's 120 uV.
+
+Layout
+------
+
+.. image:: layout_ota.png
+
+.. image:: layout_bootswitch.png

@@ -146,3 +146,23 @@ Settling at the fs crossing
 ---------------------------
 
 With both blocks extracted, ``settle_fast`` at the fs process with high resistors and capacitors, 1.62 V and 105 C read 0.527 mV. The 0.4 to 1.2 V hold was still 132 mV short 40 ns into the hold, so the output was slew limited: that crossing has the slow PMOS, the lowest bias current and the largest Cc. Widening the tail device in the extracted netlist from 404 to 444 um gave 0.070 mV and to 480 um 0.280 mV, where the faster step overshoots. The tail device is now 444 um, by hand after the sizing run, and ``settle_fast`` there reads 0.316 mV on the redrawn layout. ``memory`` at the same crossing then read 0.110 mV, so both devices of the auto-zero switch were widened from 8 to 10 um (12 um gave 0.042 mV with 0.5 mV more injection at tt). The crossing is kept as the sign-off corner ``fs_hot`` with the project row ``settle_fast_fs_hot`` at both supply ends. At the six corners on the extracted core (``signoff sim`` of every row's testbench), ``memory`` reads 0.058 mV at worst (fs_hot), ``settle_fast`` 0.316 mV (fs_hot), the held-value error 4.06 mV (ff_cold) and the fast-mode supply current 0.551 mA (ff_cold).
+
+Mismatch
+--------
+
+The ``offset`` testbench prints the held-value offset (``offset_mv``) and the OTA's own input offset in track, X less vcmf 1 ns before p1e falls (``ota_offset_mv``). The second spread shows that the sampled mismatch reaches the input pair and the mirror, and the first shows how much of it the auto-zero removes. Each corner below is one ``signoff sim`` of ``offset`` with 30 samples, on the extracted OTA and switch of commit e888ea5 for ss_cold and ff_hot, and on the schematic of the first refactored testbench (before the OTA was drawn) for tt.
+
+=======  ===========================  ==========================
+Corner   ``offset_mv``, mean, sigma   ``ota_offset_mv``, mean, sigma
+=======  ===========================  ==========================
+tt       2.107 mV, 0.006 mV           2.968 mV, 0.93 mV
+ss_cold  1.771 mV, 0.010 mV           2.743 mV, 1.23 mV
+ff_hot   3.760 mV, 0.011 mV           0.850 mV, 1.21 mV
+=======  ===========================  ==========================
+
+The auto-zero reduces the spread about a hundred times. What is left of the held-value offset is mostly the auto-zero switch's charge injection, which does not depend on the mismatch.
+
+Slew at the crossings with resistors and capacitors high
+--------------------------------------------------------
+
+The crossing run on commit e888ea5 met every row that binds at its conditions, but ``settle_fast`` at the ff process with resistors and capacitors high, 1.62 V and 105 C read 0.4965 mV against 0.5 mV, and ``droop`` read 0.28 to 0.51 mV at 1.62 V and 105 C with high resistors and capacitors at tt, ff and fs. ``droop`` binds only at ff_hot, and at these crossings it measures the end of the same slew-limited settling. Cc was cut in the extracted netlists of those runs: 55.4 um sides gave 0.402 mV at the ff crossing and 0.360 mV at the fs one, 53 um 0.238 and 0.254 mV, and 50 um 0.101 and 0.124 mV. Each step costs noise, as the first stage's share grows with kT/Cc. With the layout redrawn, a full ``signoff run`` gave a noise estimate at ff_hot, fast mode, of 170.2 uV with 58 um, 177.5 uV with 53 um and 182.9 uV with 50 um, and a fast track margin at ff_hot of 65.1, 60.3 and 57.0 degrees. Cc is now 53 um (5.7 pF), by hand after the sizing run, which keeps twice the margin at the worst crossing for 4 percent more noise.

@@ -405,7 +405,7 @@ proc draw_ota {} {
     set origin {0.0 0.0}
 
     # Place Cc over the current sources
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 58 l 58]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 53 l 53]
     lassign [cellname list property $cell FIXED_BBOX] left bottom right top
     set plate 0.5
     set mim_x [expr {$plate - $left / 200.0}]

@@ -42,6 +42,6 @@ xrs2 mid zero vss sky130_fd_pr__res_high_po_0p35 l=0.52
 xms mid fast zero vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ well below xrz at ss_cold
 
 * Miller capacitor
-xcc out zero sky130_fd_pr__cap_mim_m3_1 w=58 l=58   $ 6.8 pF, the top of the sizing range, because noise binds; bottom plate on the quiet zero node
+xcc out zero sky130_fd_pr__cap_mim_m3_1 w=53 l=53   $ 5.7 pF, cut by hand from 6.8 pF for the slew at the crossings with resistors and capacitors high; bottom plate on the quiet zero node
 
 .ends ota

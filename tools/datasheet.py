@@ -18,7 +18,6 @@ sys.path.insert(0, str(ROOT))
 from measure import held, loop, wrdata  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "ibahold"
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 
 def commit():
@@ -42,14 +41,24 @@ def read_values(path):
     return rows
 
 
-def limits():
+def configuration():
     import tomllib
 
     with open(ROOT / "signoff" / "ibahold.limits.toml", "rb") as handle:
         table = tomllib.load(handle)
     with open(ROOT / "signoff" / "ibahold.toml", "rb") as handle:
-        table["spec"] += tomllib.load(handle).get("spec", [])
-    return table["spec"]
+        project = tomllib.load(handle)
+    table["spec"] += project.get("spec", [])
+    table["corner"] += project.get("corner", [])
+    return table
+
+
+def limits():
+    return configuration()["spec"]
+
+
+def corners():
+    return [corner["name"] for corner in configuration()["corner"]]
 
 
 def limit_text(spec):
@@ -61,6 +70,17 @@ def limit_text(spec):
     return " and ".join(parts)
 
 
+def source(netlist):
+    """Name the netlists of a row, as signoff calls a run with any schematic block a schematic run."""
+    import tomllib
+
+    with open(ROOT / "signoff" / "ibahold.toml", "rb") as handle:
+        drawn = [cell["name"] for cell in tomllib.load(handle).get("cell", []) if cell.get("layout")]
+    if netlist == "schematic" and drawn:
+        return f"extracted {' and '.join(drawn)}, other blocks schematic"
+    return netlist
+
+
 def table(values, run_name):
     lines = [
         ".. list-table::",
@@ -70,7 +90,7 @@ def table(values, run_name):
         "     - Limit",
         "     - Unit",
     ]
-    lines += [f"     - {corner}" for corner in CORNERS]
+    lines += [f"     - {corner}" for corner in corners()]
     lines.append("     - Source")
     for spec in limits():
         records = values.get(spec["name"])
@@ -83,7 +103,7 @@ def table(values, run_name):
         lines.append(f"   * - {spec['name']}")
         lines.append(f"     - {limit_text(spec)}")
         lines.append(f"     - {spec.get('unit', '')}")
-        for corner in CORNERS:
+        for corner in corners():
             found = by_corner.get(corner)
             if not found:
                 lines.append("     - ")
@@ -91,7 +111,7 @@ def table(values, run_name):
                 lines.append(f"     - {found[0]:.4g}")
             else:
                 lines.append(f"     - {min(found):.4g} to {max(found):.4g}")
-        lines.append(f"     - {records[0]['netlist']}")
+        lines.append(f"     - {source(records[0]['netlist'])}")
     lines += ["", f"Run: ``{run_name}``."]
     return "\n".join(lines)
 
@@ -118,7 +138,7 @@ def loop_plot(folder, target):
     top.set_xlim(1e3, 1e10)
     top.set_ylim(-60, 90)
     top.legend()
-    top.set_title("Loop gain at tt, fast mode (schematic)")
+    top.set_title("Loop gain at tt, fast mode")
     figure.tight_layout()
     figure.savefig(target, dpi=80)
     print(f"wrote {target}")
@@ -134,7 +154,7 @@ def held_plot(folder, target):
         axes.plot(inputs, errors, "o", label=label, markersize=4)
     axes.set_xlabel("input (V)")
     axes.set_ylabel("held value less input (mV)")
-    axes.set_title("Held-value error at tt (schematic)")
+    axes.set_title("Held-value error at tt")
     axes.legend()
     figure.tight_layout()
     figure.savefig(target, dpi=80)

@@ -33,33 +33,41 @@ The first line installs the Python packages and runs the whole circuit at the ty
 |---|---|
 | `signoff` | The project's sign-off. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`. |
 | ngspice 45 | Every simulation, one thread per run |
+| Magic 8.3, netgen 1.5 | `make layout` draws the OTA and the boosted switch; `signoff` runs DRC, LVS and extraction with them |
+| KLayout 0.30 (its Python module under `$PYTHON_EXE`) | `make layout-png` draws the layout pictures |
 | SKY130 PDK under `$PDK_ROOT` | Device models (`libs.tech/combined`) |
 | Python 3.11 with NumPy, SciPy, pytest | Sizing tool, bench measurements, tests (`requirements.txt`) |
 
 ## Results
 
-All figures come from one `signoff run signoff/ibahold.toml` on commit b251da3, on the schematic (no layout is extracted yet). The worst corner is given, and `doc/datasheet.rst` has every corner.
+All figures come from one `signoff run signoff/ibahold.toml` on commit e888ea5. The OTA and the boosted switch are simulated from their extracted layouts in every testbench (the switch in both of its places), and the phase generator, the sampling network and the bias from their schematics. The worst of the six corners is given (the five of the specification and fs_hot, the fs process with resistors and capacitors high at 1.62 V and 105 C), and `doc/datasheet.rst` has every corner.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_tt, held-value error | at most 12 mV | 2.46 mV | tt | met |
-| function, held-value error | at most 12 mV | 3.41 mV | ff_hot | met |
-| memory, one level from 0.4 V and from 1.2 V | at most 0.1 mV | 0.043 mV | ff_hot | met |
-| settle_fast, 80 ns into hold | at most 0.5 mV | 0.063 mV | ff_hot | met |
-| settle_slow, 400 ns into hold | at most 0.5 mV | 0.070 mV | ss_hot | met |
-| pm_hold_fast | at least 55 deg | 77.5 deg | ff_hot | met |
-| pm_hold_slow | at least 55 deg | 75.1 deg | ff_hot | met |
-| pm_track_fast | at least 45 deg | 68.9 deg | ss_hot | met |
-| pm_track_slow | at least 45 deg | 68.9 deg | ff_hot | met |
-| startup | at most 5 us | 1.33 us | ss_cold | met |
-| offset, mean and 3 sigma of 30 samples | within 12 mV | 2.116 to 2.153 mV | tt | met |
-| droop, 500 ns at ff_hot | at most 0.25 mV | 0.066 mV | ff_hot | met |
-| supply_fast | at most 0.7 mA | 0.459 mA | tt | met |
-| supply_slow | at most 0.16 mA | 0.112 mA | tt | met |
+| function_tt, held-value error | at most 12 mV | 2.97 mV | tt | met |
+| function, held-value error | at most 12 mV | 4.06 mV | ff_cold | met |
+| memory, one level from 0.4 V and from 1.2 V | at most 0.1 mV | 0.058 mV | fs_hot | met |
+| settle_fast, 80 ns into hold | at most 0.5 mV | 0.316 mV | fs_hot | met |
+| settle_fast_fs_hot, both supply ends | at most 0.5 mV | 0.316 mV | fs_hot, 1.62 V | met |
+| settle_slow, 400 ns into hold | at most 0.5 mV | 0.205 mV | fs_hot | met |
+| pm_hold_fast | at least 55 deg | 75.2 deg | ff_hot | met |
+| pm_hold_slow | at least 55 deg | 73.1 deg | ff_hot | met |
+| pm_track_fast | at least 45 deg | 65.1 deg | ff_hot | met |
+| pm_track_slow | at least 45 deg | 65.9 deg | ff_hot | met |
+| startup | at most 5 us | 1.79 us | ss_cold | met |
+| offset, mean and 3 sigma of 30 samples | within 12 mV | 2.70 to 2.75 mV | tt | met |
+| droop, 500 ns at ff_hot | at most 0.25 mV | 0.130 mV | ff_hot | met |
+| supply_fast | at most 0.7 mA | 0.460 mA | tt | met |
+| supply_slow | at most 0.16 mA | 0.105 mA | tt | met |
+| phase_nonoverlap | at least 0.5 ns | 0.753 ns | ff_cold | met |
+| phase_nonoverlap_max | at most 3 ns | 1.78 ns | ss_hot | met |
+| phase_p1e_lead | at least 0.3 ns | 0.528 ns | ff_cold | met |
+| noise_estimate_fast, 105 C | at most 120 uV | 170.2 uV | ff_hot | unmet, pending |
+| noise_estimate_slow, 105 C | at most 120 uV | 169.8 uV | ff_hot | unmet, pending |
 | noise, model and agreement rows | | | | not built, pending |
 | control logic rows | | | | not built, pending |
 
-Every row that has a bench is met on the schematic at every corner in this run. The three corner misses that the first sizing run left (memory at ss_hot, settle_fast and droop at ff_hot) and their fixes are in `doc/design_notes.rst`. `signoff/pending` lists every open row; among them is noise, which the sizing tool's `.noise` estimate put at 194 uV in fast mode against 120 uV at the end of its run (`sizing/size.log`, before the two fixes).
+`signoff run signoff/ota.toml` and `signoff run signoff/bootswitch.toml` pass DRC and LVS on the drawn blocks, each with one row of its own (the OTA's phase margin as a unity-gain follower, and the switch's on-resistance). Both planted faults are caught: a bias mode input tied low fails `settle_fast` at every corner, and a mis-wired device in the layout script fails LVS of the switch. `signoff/pending` lists every open row with its reason, among them the noise estimate, whose attempts are in `doc/design_notes.rst`.
 
 ## Pins
 
@@ -77,15 +85,25 @@ Every row that has a bench is met on the schematic at every corner in this run. 
 | Folder | Contents |
 |---|---|
 | `spice/` | One hand-written subcircuit a block: `bootswitch`, `sampler`, `ota`, `bias`, `phases`, and the top level `ibahold` |
-| `benches/` | ngspice testbenches run by `signoff`. `function.sp` is written by `function_stimulus.py` |
-| `sizing/` | The minimax sizing tool, its own small testbenches and the measurements that the testbenches' post scripts use |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `tools/` | `datasheet.py`, which writes `doc/datasheet.rst` and its two plots from a finished sign-off run |
-| `doc/` | Datasheet (generated from `datasheet.rst.in`), design review, design notes |
+| `layout/` | `core.tcl`, the Magic script that draws the OTA and the boosted switch into `build/layout/` |
+| `benches/` | ngspice testbenches run by `signoff`. A fast and a slow deck share one `.body.sp`. `function.sp` is written by `function_stimulus.py` |
+| `measure/` | The testbenches' measurements (`python3 -m measure.post`) and the output noise estimate (`python3 -m measure.noise`), which the sizing tool also imports |
+| `sizing/` | The minimax sizing tool and its own small testbench bodies |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | The sign-off configurations (`ibahold.toml`, `ota.toml`, `bootswitch.toml`), the locked limits and the pending list |
+| `tools/` | `datasheet.py`, `crossings.py` (the crossing table) and `layout_png.py` |
+| `doc/` | Datasheet (generated from `datasheet.rst.in`), design review, design notes, the crossing table and the layout pictures |
 
 ## Sizing
 
-`make size` runs the sizing tool (`python3 -m sizing`). For every corner and mode it runs the loop testbenches, a short track-and-hold transient, a `.noise` run at 105 C and an on-resistance check of the boosted switch. Each figure is turned into a normalized error (for example `1 - A/Amin` or `P/Pmax - 1`) and Nelder-Mead minimizes the largest error, stopping after at most 300 evaluations. Every evaluation prints the binding error and where it is. The tool writes the chosen sizes into `spice/ota.spice` and `spice/bootswitch.spice`, and its log is kept in `sizing/size.log`. The method follows Pérez-Acosta, Rayas-Sánchez and Martínez-Guerrero, "Optimal design of a classical CMOS OTA-Miller using numerical methods and SPICE simulations" (Sections 4.2 and 4.3).
+`make size` runs the sizing tool (`python3 -m sizing`) over the five corners in both modes, the ten runs of one evaluation in parallel with one ngspice thread each. For every corner and mode it runs the loop testbenches, the settling and track-memory transients, the noise estimate at 105 C and, once a corner, an on-resistance check of the boosted switch, all from the same testbench bodies as sign-off. Each figure is turned into a normalized error (for example `1 - A/Amin` or `P/Pmax - 1`, and the track margin as a window of 55 to 70 degrees), and Nelder-Mead minimizes the largest error, stopping after at most 300 evaluations. Every evaluation prints the binding error and where it is, and the end of the log gives every error at every corner and mode. The mirror's device type is a fixed input (`--mirror`) and the auto-zero switch width is a variable. The method follows Pérez-Acosta, Rayas-Sánchez and Martínez-Guerrero, "Optimal design of a classical CMOS OTA-Miller using numerical methods and SPICE simulations" (Sections 4.2 and 4.3).
 
-The noise figure in the tool is an estimate, because ngspice has no periodic noise analysis. The track noise across Cs, divided by a feedback factor of 0.83, and the hold noise at the output are each integrated from 10 kHz to 10 GHz and added in power.
+The present sizes come from the first search, which ran at tt only (`sizing/size.log`), with the later hand changes that the netlist comments and `doc/design_notes.rst` name. The five-corner search has not been run, because noise binds every corner and the search would spend the other margins up to it; one evaluation of the present sizes is logged in `sizing/corners.log`, and `signoff/pending` gives the reason.
+
+## Noise estimate
+
+The noise rows of the specification come from the behavioural model, which is not built yet. The estimate that it will use is built: `noise_fast` and `noise_slow` run `.noise` on the hold loop (vout with its 1 pF load) and on the track loop (vb less (1 + Cp/Cs) times X), and `measure/noise.py` integrates both, weights the OTA's and the bias's stored low-frequency noise for correlated double sampling and prints the total with the largest contributions by device. It is an estimate, because ngspice has no periodic noise analysis. The project rows `noise_estimate_fast` and `noise_estimate_slow` hold it to 120 uV at 105 C, and both stand unmet in `signoff/pending`.
+
+## Crossings
+
+`make crossings` runs the shortest testbenches at every process corner of the PDK, at both supply and both temperature ends and with the resistors and capacitors at their ends, outside CI, and writes `doc/crossings.rst`. The crossing that the locked corners miss most (fs, resistors and capacitors high, 105 C) is also the sign-off corner `fs_hot`.
