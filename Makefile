@@ -1,9 +1,10 @@
 # ibahold build and checks
 
 PYTHON ?= python3
+SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup build test signoff check tt size datasheet layout layout-png clean crossings
+.PHONY: setup build test signoff check tt size corners-log datasheet layout layout-png clean crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -27,7 +28,10 @@ tt: build
 	signoff sim signoff/ibahold.toml function --corner tt
 
 size:
-	$(PYTHON) -m sizing --corners tt ss_cold ss_hot ff_cold ff_hot --modes fast slow --evaluations 300 --jobs 10 --write 2>&1 | tee sizing/size.log
+	set -o pipefail; $(PYTHON) -m sizing --corners tt ss_cold ss_hot ff_cold ff_hot --modes fast slow --evaluations 300 --jobs 10 --write 2>&1 | tee sizing/size.log
+
+corners-log:
+	set -o pipefail; $(PYTHON) -m sizing --corners tt ss_cold ss_hot ff_cold ff_hot --modes fast slow --evaluations 1 --jobs 10 2>&1 | tee sizing/corners.log
 
 datasheet:
 	$(PYTHON) tools/datasheet.py

@@ -10,24 +10,18 @@ You run the set with ``make crossings``, which copies the work tree, or with ``p
 Run
 ---
 
-The table comes from commit e888ea5. It was made by this command:
+The table comes from commit 41711f1. It was made by this command:
 
 ::
 
-   python3 tools/crossings.py --jobs 5 --commit HEAD
+   python3 tools/crossings.py --jobs 6 --commit HEAD
 
-Of 360 cases, 357 met every row, 3 missed at least one and 0 were not run.
+Of 360 cases, 360 met every row, 0 missed at least one and 0 were not run.
 
 Misses
 ------
 
-=====  =======  =======  =======  ========  =====  ======  ===============  ======  =================
-Bench  Process  R and C  vdd (V)  Temp (C)  Row    Value   Limit            Status  Reason
-=====  =======  =======  =======  ========  =====  ======  ===============  ======  =================
-droop  tt       high     1.62     105       droop  0.2847  at most 0.25 mV  missed  outside the limit
-droop  ff       high     1.62     105       droop  0.5064  at most 0.25 mV  missed  outside the limit
-droop  fs       high     1.62     105       droop  0.3266  at most 0.25 mV  missed  outside the limit
-=====  =======  =======  =======  ========  =====  ======  ===============  ======  =================
+Every case met every row.
 
 Cases
 -----
@@ -46,66 +40,66 @@ memory       memory_mv  at most 0.1 mV
 =======  =======  =======  ========  ========  =========  ======
 Process  R and C  vdd (V)  Temp (C)  error_mv  memory_mv  Status
 =======  =======  =======  ========  ========  =========  ======
-tt       typical  1.62     -40       2.35      0.03399    met
-tt       typical  1.62     105       2.411     0.03914    met
-tt       typical  1.98     -40       3.447     0.0266     met
-tt       typical  1.98     105       3.531     0.03497    met
-ss       typical  1.62     -40       2.232     0.03165    met
-ss       typical  1.62     105       2.369     0.0388     met
-ss       typical  1.98     -40       3.325     0.02536    met
-ss       typical  1.98     105       3.469     0.03402    met
-ff       typical  1.62     -40       2.475     0.03639    met
-ff       typical  1.62     105       2.429     0.0389     met
-ff       typical  1.98     -40       3.592     0.02914    met
-ff       typical  1.98     105       3.573     0.03526    met
-sf       typical  1.62     -40       2.431     0.03381    met
-sf       typical  1.62     105       2.549     0.03921    met
-sf       typical  1.98     -40       3.52      0.02692    met
-sf       typical  1.98     105       3.658     0.03439    met
-fs       typical  1.62     -40       2.268     0.03603    met
-fs       typical  1.62     105       2.271     0.03783    met
-fs       typical  1.98     -40       3.367     0.02893    met
-fs       typical  1.98     105       3.39      0.03447    met
-tt       high     1.62     -40       2.106     0.04743    met
-tt       high     1.62     105       2.149     0.04494    met
-tt       high     1.98     -40       3.077     0.03727    met
-tt       high     1.98     105       3.141     0.04031    met
-tt       low      1.62     -40       2.653     0.02475    met
-tt       low      1.62     105       2.736     0.03366    met
-tt       low      1.98     -40       3.902     0.02265    met
-tt       low      1.98     105       4.008     0.02976    met
-ss       high     1.62     -40       2         0.04571    met
-ss       high     1.62     105       2.112     0.04553    met
-ss       high     1.98     -40       2.968     0.03463    met
-ss       high     1.98     105       3.086     0.04026    met
-ss       low      1.62     -40       2.521     0.02679    met
-ss       low      1.62     105       2.69      0.03223    met
-ss       low      1.98     -40       3.767     0.02378    met
-ss       low      1.98     105       3.94      0.02868    met
-ff       high     1.62     -40       2.218     0.04898    met
-ff       high     1.62     105       2.166     0.05008    met
-ff       high     1.98     -40       3.207     0.03955    met
-ff       high     1.98     105       3.179     0.03967    met
-ff       low      1.62     -40       2.792     0.02539    met
-ff       low      1.62     105       2.751     0.03463    met
-ff       low      1.98     -40       4.063     0.02092    met
-ff       low      1.98     105       4.052     0.03109    met
-sf       high     1.62     -40       2.176     0.04856    met
-sf       high     1.62     105       2.273     0.04653    met
-sf       high     1.98     -40       3.14      0.03589    met
-sf       high     1.98     105       3.256     0.04114    met
-sf       low      1.62     -40       2.744     0.02702    met
-sf       low      1.62     105       2.895     0.03221    met
-sf       low      1.98     -40       3.987     0.02458    met
-sf       low      1.98     105       4.154     0.02891    met
-fs       high     1.62     -40       2.035     0.0478     met
-fs       high     1.62     105       2.028     0.05767    met
-fs       high     1.98     -40       3.008     0.03859    met
-fs       high     1.98     105       3.018     0.03835    met
-fs       low      1.62     -40       2.558     0.0257     met
-fs       low      1.62     105       2.569     0.03415    met
-fs       low      1.98     -40       3.812     0.02051    met
-fs       low      1.98     105       3.842     0.03087    met
+tt       typical  1.62     -40       2.346     0.0274     met
+tt       typical  1.62     105       2.413     0.03326    met
+tt       typical  1.98     -40       3.443     0.02151    met
+tt       typical  1.98     105       3.532     0.02989    met
+ss       typical  1.62     -40       2.227     0.02574    met
+ss       typical  1.62     105       2.371     0.03286    met
+ss       typical  1.98     -40       3.323     0.023      met
+ss       typical  1.98     105       3.47      0.02905    met
+ff       typical  1.62     -40       2.471     0.02963    met
+ff       typical  1.62     105       2.431     0.03322    met
+ff       typical  1.98     -40       3.588     0.02398    met
+ff       typical  1.98     105       3.575     0.03025    met
+sf       typical  1.62     -40       2.426     0.02633    met
+sf       typical  1.62     105       2.55      0.03292    met
+sf       typical  1.98     -40       3.516     0.02385    met
+sf       typical  1.98     105       3.659     0.02928    met
+fs       typical  1.62     -40       2.263     0.02988    met
+fs       typical  1.62     105       2.272     0.03257    met
+fs       typical  1.98     -40       3.364     0.02425    met
+fs       typical  1.98     105       3.391     0.02991    met
+tt       high     1.62     -40       2.101     0.03711    met
+tt       high     1.62     105       2.148     0.04068    met
+tt       high     1.98     -40       3.073     0.02949    met
+tt       high     1.98     105       3.14      0.03344    met
+tt       low      1.62     -40       2.652     0.02283    met
+tt       low      1.62     105       2.736     0.02948    met
+tt       low      1.98     -40       3.902     0.0211     met
+tt       low      1.98     105       4.008     0.02641    met
+ss       high     1.62     -40       1.995     0.03542    met
+ss       high     1.62     105       2.11      0.03745    met
+ss       high     1.98     -40       2.964     0.02724    met
+ss       high     1.98     105       3.084     0.03341    met
+ss       low      1.62     -40       2.52      0.02447    met
+ss       low      1.62     105       2.69      0.02937    met
+ss       low      1.98     -40       3.766     0.02193    met
+ss       low      1.98     105       3.94      0.02724    met
+ff       high     1.62     -40       2.213     0.03873    met
+ff       high     1.62     105       2.169     0.06268    met
+ff       high     1.98     -40       3.204     0.03174    met
+ff       high     1.98     105       3.182     0.0329     met
+ff       low      1.62     -40       2.791     0.02129    met
+ff       low      1.62     105       2.751     0.03046    met
+ff       low      1.98     -40       4.063     0.01944    met
+ff       low      1.98     105       4.053     0.02735    met
+sf       high     1.62     -40       2.17      0.03692    met
+sf       high     1.62     105       2.271     0.03792    met
+sf       high     1.98     -40       3.136     0.02787    met
+sf       high     1.98     105       3.254     0.03392    met
+sf       low      1.62     -40       2.743     0.02444    met
+sf       low      1.62     105       2.895     0.02911    met
+sf       low      1.98     -40       3.986     0.02281    met
+sf       low      1.98     105       4.155     0.02753    met
+fs       high     1.62     -40       2.031     0.03858    met
+fs       high     1.62     105       2.03      0.07198    met
+fs       high     1.98     -40       3.005     0.03151    met
+fs       high     1.98     105       3.02      0.03204    met
+fs       low      1.62     -40       2.557     0.02194    met
+fs       low      1.62     105       2.568     0.0304     met
+fs       low      1.98     -40       3.81      0.01853    met
+fs       low      1.98     105       3.843     0.02851    met
 =======  =======  =======  ========  ========  =========  ======
 
 settle_fast
@@ -121,66 +115,66 @@ settle_fast_fs_hot  error_mv  at most 0.5 mV
 =======  =======  =======  ========  ========  ======
 Process  R and C  vdd (V)  Temp (C)  error_mv  Status
 =======  =======  =======  ========  ========  ======
-tt       typical  1.62     -40       0.107     met
-tt       typical  1.62     105       0.1472    met
-tt       typical  1.98     -40       0.08398   met
-tt       typical  1.98     105       0.1252    met
-ss       typical  1.62     -40       0.1073    met
-ss       typical  1.62     105       0.1376    met
-ss       typical  1.98     -40       0.08263   met
-ss       typical  1.98     105       0.1202    met
-ff       typical  1.62     -40       0.1077    met
-ff       typical  1.62     105       0.17      met
-ff       typical  1.98     -40       0.08526   met
-ff       typical  1.98     105       0.1329    met
-sf       typical  1.62     -40       0.1248    met
-sf       typical  1.62     105       0.1381    met
-sf       typical  1.98     -40       0.08611   met
-sf       typical  1.98     105       0.121     met
-fs       typical  1.62     -40       0.09917   met
-fs       typical  1.62     105       0.1588    met
-fs       typical  1.98     -40       0.08224   met
-fs       typical  1.98     105       0.1343    met
-tt       high     1.62     -40       0.1319    met
-tt       high     1.62     105       0.2755    met
-tt       high     1.98     -40       0.09043   met
-tt       high     1.98     105       0.1591    met
-tt       low      1.62     -40       0.08838   met
-tt       low      1.62     105       0.1296    met
-tt       low      1.98     -40       0.07319   met
-tt       low      1.98     105       0.1168    met
-ss       high     1.62     -40       0.1321    met
-ss       high     1.62     105       0.193     met
-ss       high     1.98     -40       0.09241   met
-ss       high     1.98     105       0.1384    met
-ss       low      1.62     -40       0.08638   met
-ss       low      1.62     105       0.124     met
-ss       low      1.98     -40       0.07096   met
-ss       low      1.98     105       0.1119    met
-ff       high     1.62     -40       0.1306    met
-ff       high     1.62     105       0.4965    met
-ff       high     1.98     -40       0.0863    met
-ff       high     1.98     105       0.2189    met
-ff       low      1.62     -40       0.09      met
-ff       low      1.62     105       0.1376    met
-ff       low      1.98     -40       0.07546   met
-ff       low      1.98     105       0.1222    met
-sf       high     1.62     -40       0.2086    met
-sf       high     1.62     105       0.1908    met
-sf       high     1.98     -40       0.09594   met
-sf       high     1.98     105       0.1366    met
-sf       low      1.62     -40       0.09605   met
-sf       low      1.62     105       0.1238    met
-sf       low      1.98     -40       0.07258   met
-sf       low      1.98     105       0.1113    met
-fs       high     1.62     -40       0.08797   met
-fs       high     1.62     105       0.3163    met
-fs       high     1.98     -40       0.0844    met
-fs       high     1.98     105       0.2374    met
-fs       low      1.62     -40       0.08632   met
-fs       low      1.62     105       0.1461    met
-fs       low      1.98     -40       0.07454   met
-fs       low      1.98     105       0.1274    met
+tt       typical  1.62     -40       0.09245   met
+tt       typical  1.62     105       0.1246    met
+tt       typical  1.98     -40       0.07522   met
+tt       typical  1.98     105       0.1135    met
+ss       typical  1.62     -40       0.0916    met
+ss       typical  1.62     105       0.121     met
+ss       typical  1.98     -40       0.07347   met
+ss       typical  1.98     105       0.1092    met
+ff       typical  1.62     -40       0.09324   met
+ff       typical  1.62     105       0.1277    met
+ff       typical  1.98     -40       0.07694   met
+ff       typical  1.98     105       0.1177    met
+sf       typical  1.62     -40       0.1008    met
+sf       typical  1.62     105       0.1218    met
+sf       typical  1.98     -40       0.07589   met
+sf       typical  1.98     105       0.1093    met
+fs       typical  1.62     -40       0.08814   met
+fs       typical  1.62     105       0.1329    met
+fs       typical  1.98     -40       0.07488   met
+fs       typical  1.98     105       0.1196    met
+tt       high     1.62     -40       0.1234    met
+tt       high     1.62     105       0.1547    met
+tt       high     1.98     -40       0.08585   met
+tt       high     1.98     105       0.1207    met
+tt       low      1.62     -40       0.08006   met
+tt       low      1.62     105       0.1198    met
+tt       low      1.98     -40       0.06658   met
+tt       low      1.98     105       0.1081    met
+ss       high     1.62     -40       0.1242    met
+ss       high     1.62     105       0.1374    met
+ss       high     1.98     -40       0.08477   met
+ss       high     1.98     105       0.1161    met
+ss       low      1.62     -40       0.07747   met
+ss       low      1.62     105       0.1142    met
+ss       low      1.98     -40       0.06411   met
+ss       low      1.98     105       0.1032    met
+ff       high     1.62     -40       0.1282    met
+ff       high     1.62     105       0.2225    met
+ff       high     1.98     -40       0.08704   met
+ff       high     1.98     105       0.1322    met
+ff       low      1.62     -40       0.0822    met
+ff       low      1.62     105       0.128     met
+ff       low      1.98     -40       0.06912   met
+ff       low      1.98     105       0.1135    met
+sf       high     1.62     -40       0.1561    met
+sf       high     1.62     105       0.1366    met
+sf       high     1.98     -40       0.08898   met
+sf       high     1.98     105       0.1175    met
+sf       low      1.62     -40       0.08496   met
+sf       low      1.62     105       0.1134    met
+sf       low      1.98     -40       0.06508   met
+sf       low      1.98     105       0.1023    met
+fs       high     1.62     -40       0.1136    met
+fs       high     1.62     105       0.2413    met
+fs       high     1.98     -40       0.08309   met
+fs       high     1.98     105       0.1352    met
+fs       low      1.62     -40       0.07945   met
+fs       low      1.62     105       0.1364    met
+fs       low      1.98     -40       0.06877   met
+fs       low      1.98     105       0.1191    met
 =======  =======  =======  ========  ========  ======
 
 settle_slow
@@ -195,66 +189,66 @@ settle_slow  error_mv  at most 0.5 mV
 =======  =======  =======  ========  ========  ======
 Process  R and C  vdd (V)  Temp (C)  error_mv  Status
 =======  =======  =======  ========  ========  ======
-tt       typical  1.62     -40       0.1042    met
-tt       typical  1.62     105       0.1251    met
-tt       typical  1.98     -40       0.07285   met
-tt       typical  1.98     105       0.1057    met
-ss       typical  1.62     -40       0.09817   met
-ss       typical  1.62     105       0.1158    met
-ss       typical  1.98     -40       0.06642   met
-ss       typical  1.98     105       0.097     met
-ff       typical  1.62     -40       0.1113    met
-ff       typical  1.62     105       0.1363    met
-ff       typical  1.98     -40       0.07983   met
-ff       typical  1.98     105       0.115     met
-sf       typical  1.62     -40       0.1155    met
-sf       typical  1.62     105       0.1195    met
-sf       typical  1.98     -40       0.06997   met
-sf       typical  1.98     105       0.09846   met
-fs       typical  1.62     -40       0.1019    met
-fs       typical  1.62     105       0.1304    met
-fs       typical  1.98     -40       0.07705   met
-fs       typical  1.98     105       0.1127    met
-tt       high     1.62     -40       0.1491    met
-tt       high     1.62     105       0.1707    met
-tt       high     1.98     -40       0.1028    met
-tt       high     1.98     105       0.1367    met
-tt       low      1.62     -40       0.07133   met
-tt       low      1.62     105       0.09596   met
-tt       low      1.98     -40       0.05035   met
-tt       low      1.98     105       0.08152   met
-ss       high     1.62     -40       0.1418    met
-ss       high     1.62     105       0.1533    met
-ss       high     1.98     -40       0.0955    met
-ss       high     1.98     105       0.1258    met
-ss       low      1.62     -40       0.06623   met
-ss       low      1.62     105       0.08761   met
-ss       low      1.98     -40       0.04508   met
-ss       low      1.98     105       0.07375   met
-ff       high     1.62     -40       0.1588    met
-ff       high     1.62     105       0.2101    met
-ff       high     1.98     -40       0.1106    met
-ff       high     1.98     105       0.1516    met
-ff       low      1.62     -40       0.07742   met
-ff       low      1.62     105       0.1064    met
-ff       low      1.98     -40       0.05617   met
-ff       low      1.98     105       0.08986   met
-sf       high     1.62     -40       0.1666    met
-sf       high     1.62     105       0.1599    met
-sf       high     1.98     -40       0.1014    met
-sf       high     1.98     105       0.1287    met
-sf       low      1.62     -40       0.08062   met
-sf       low      1.62     105       0.08962   met
-sf       low      1.98     -40       0.04685   met
-sf       low      1.98     105       0.07414   met
-fs       high     1.62     -40       0.1426    met
-fs       high     1.62     105       0.2052    met
-fs       high     1.98     -40       0.1059    met
-fs       high     1.98     105       0.1479    met
-fs       low      1.62     -40       0.07165   met
-fs       low      1.62     105       0.1022    met
-fs       low      1.98     -40       0.055     met
-fs       low      1.98     105       0.08897   met
+tt       typical  1.62     -40       0.08473   met
+tt       typical  1.62     105       0.1039    met
+tt       typical  1.98     -40       0.05914   met
+tt       typical  1.98     105       0.08812   met
+ss       typical  1.62     -40       0.07922   met
+ss       typical  1.62     105       0.09582   met
+ss       typical  1.98     -40       0.05346   met
+ss       typical  1.98     105       0.08046   met
+ff       typical  1.62     -40       0.09119   met
+ff       typical  1.62     105       0.1139    met
+ff       typical  1.98     -40       0.0654    met
+ff       typical  1.98     105       0.09626   met
+sf       typical  1.62     -40       0.09229   met
+sf       typical  1.62     105       0.09833   met
+sf       typical  1.98     -40       0.05588   met
+sf       typical  1.98     105       0.08115   met
+fs       typical  1.62     -40       0.08445   met
+fs       typical  1.62     105       0.1096    met
+fs       typical  1.98     -40       0.06389   met
+fs       typical  1.98     105       0.09523   met
+tt       high     1.62     -40       0.1177    met
+tt       high     1.62     105       0.1298    met
+tt       high     1.98     -40       0.08148   met
+tt       high     1.98     105       0.11      met
+tt       low      1.62     -40       0.05966   met
+tt       low      1.62     105       0.08158   met
+tt       low      1.98     -40       0.04199   met
+tt       low      1.98     105       0.0694    met
+ss       high     1.62     -40       0.1115    met
+ss       high     1.62     105       0.1215    met
+ss       high     1.98     -40       0.07496   met
+ss       high     1.98     105       0.1017    met
+ss       low      1.62     -40       0.055     met
+ss       low      1.62     105       0.0741    met
+ss       low      1.98     -40       0.03728   met
+ss       low      1.98     105       0.06243   met
+ff       high     1.62     -40       0.1253    met
+ff       high     1.62     105       0.1388    met
+ff       high     1.98     -40       0.08861   met
+ff       high     1.98     105       0.1185    met
+ff       low      1.62     -40       0.06525   met
+ff       low      1.62     105       0.09118   met
+ff       low      1.98     -40       0.04727   met
+ff       low      1.98     105       0.07695   met
+sf       high     1.62     -40       0.129     met
+sf       high     1.62     105       0.1255    met
+sf       high     1.98     -40       0.07908   met
+sf       high     1.98     105       0.1034    met
+sf       low      1.62     -40       0.06627   met
+sf       low      1.62     105       0.07541   met
+sf       low      1.98     -40       0.03848   met
+sf       low      1.98     105       0.06236   met
+fs       high     1.62     -40       0.1146    met
+fs       high     1.62     105       0.1331    met
+fs       high     1.98     -40       0.08571   met
+fs       high     1.98     105       0.1163    met
+fs       low      1.62     -40       0.06101   met
+fs       low      1.62     105       0.08804   met
+fs       low      1.98     -40       0.04679   met
+fs       low      1.98     105       0.07683   met
 =======  =======  =======  ========  ========  ======
 
 droop
@@ -266,70 +260,70 @@ Row    Figure    Limit
 droop  droop_mv  at most 0.25 mV
 =====  ========  ===============
 
-=======  =======  =======  ========  ========  ============
+=======  =======  =======  ========  ========  ======
 Process  R and C  vdd (V)  Temp (C)  droop_mv  Status
-=======  =======  =======  ========  ========  ============
-tt       typical  1.62     -40       0.1093    met
-tt       typical  1.62     105       0.1557    met
-tt       typical  1.98     -40       0.08582   met
-tt       typical  1.98     105       0.133     met
-ss       typical  1.62     -40       0.1093    met
-ss       typical  1.62     105       0.1461    met
-ss       typical  1.98     -40       0.08414   met
-ss       typical  1.98     105       0.1281    met
-ff       typical  1.62     -40       0.1105    met
-ff       typical  1.62     105       0.1768    met
-ff       typical  1.98     -40       0.08741   met
-ff       typical  1.98     105       0.1404    met
-sf       typical  1.62     -40       0.1266    met
-sf       typical  1.62     105       0.1466    met
-sf       typical  1.98     -40       0.08751   met
-sf       typical  1.98     105       0.1288    met
-fs       typical  1.62     -40       0.102     met
-fs       typical  1.62     105       0.1668    met
-fs       typical  1.98     -40       0.08448   met
-fs       typical  1.98     105       0.1417    met
-tt       high     1.62     -40       0.135     met
-tt       high     1.62     105       0.2847    missed droop
-tt       high     1.98     -40       0.09277   met
-tt       high     1.98     105       0.1668    met
-tt       low      1.62     -40       0.09005   met
-tt       low      1.62     105       0.1386    met
-tt       low      1.98     -40       0.07451   met
-tt       low      1.98     105       0.125     met
-ss       high     1.62     -40       0.1349    met
-ss       high     1.62     105       0.2018    met
-ss       high     1.98     -40       0.09443   met
-ss       high     1.98     105       0.1461    met
-ss       low      1.62     -40       0.08767   met
-ss       low      1.62     105       0.1328    met
-ss       low      1.98     -40       0.07197   met
-ss       low      1.98     105       0.1199    met
-ff       high     1.62     -40       0.134     met
-ff       high     1.62     105       0.5064    missed droop
-ff       high     1.98     -40       0.08887   met
-ff       high     1.98     105       0.2265    met
-ff       low      1.62     -40       0.09211   met
-ff       low      1.62     105       0.1451    met
-ff       low      1.98     -40       0.0771    met
-ff       low      1.98     105       0.1304    met
-sf       high     1.62     -40       0.2115    met
-sf       high     1.62     105       0.1996    met
-sf       high     1.98     -40       0.09785   met
-sf       high     1.98     105       0.1444    met
-sf       low      1.62     -40       0.09699   met
-sf       low      1.62     105       0.1325    met
-sf       low      1.98     -40       0.07347   met
-sf       low      1.98     105       0.1193    met
-fs       high     1.62     -40       0.09119   met
-fs       high     1.62     105       0.3266    missed droop
-fs       high     1.98     -40       0.08699   met
-fs       high     1.98     105       0.245     met
-fs       low      1.62     -40       0.08875   met
-fs       low      1.62     105       0.1557    met
-fs       low      1.98     -40       0.07635   met
-fs       low      1.98     105       0.1361    met
-=======  =======  =======  ========  ========  ============
+=======  =======  =======  ========  ========  ======
+tt       typical  1.62     -40       0.09507   met
+tt       typical  1.62     105       0.1333    met
+tt       typical  1.98     -40       0.07738   met
+tt       typical  1.98     105       0.1217    met
+ss       typical  1.62     -40       0.09386   met
+ss       typical  1.62     105       0.1298    met
+ss       typical  1.98     -40       0.07533   met
+ss       typical  1.98     105       0.1174    met
+ff       typical  1.62     -40       0.09621   met
+ff       typical  1.62     105       0.1345    met
+ff       typical  1.98     -40       0.07939   met
+ff       typical  1.98     105       0.1256    met
+sf       typical  1.62     -40       0.1028    met
+sf       typical  1.62     105       0.1306    met
+sf       typical  1.98     -40       0.0776    met
+sf       typical  1.98     105       0.1175    met
+fs       typical  1.62     -40       0.09131   met
+fs       typical  1.62     105       0.1411    met
+fs       typical  1.98     -40       0.07747   met
+fs       typical  1.98     105       0.1275    met
+tt       high     1.62     -40       0.1265    met
+tt       high     1.62     105       0.1627    met
+tt       high     1.98     -40       0.08833   met
+tt       high     1.98     105       0.1281    met
+tt       low      1.62     -40       0.08226   met
+tt       low      1.62     105       0.1295    met
+tt       low      1.98     -40       0.06846   met
+tt       low      1.98     105       0.1169    met
+ss       high     1.62     -40       0.127     met
+ss       high     1.62     105       0.1457    met
+ss       high     1.98     -40       0.08694   met
+ss       high     1.98     105       0.1238    met
+ss       low      1.62     -40       0.0793    met
+ss       low      1.62     105       0.1237    met
+ss       low      1.98     -40       0.0657    met
+ss       low      1.98     105       0.1119    met
+ff       high     1.62     -40       0.1318    met
+ff       high     1.62     105       0.2294    met
+ff       high     1.98     -40       0.08977   met
+ff       high     1.98     105       0.139     met
+ff       low      1.62     -40       0.08481   met
+ff       low      1.62     105       0.1362    met
+ff       low      1.98     -40       0.07131   met
+ff       low      1.98     105       0.1224    met
+sf       high     1.62     -40       0.1589    met
+sf       high     1.62     105       0.1449    met
+sf       high     1.98     -40       0.09103   met
+sf       high     1.98     105       0.1253    met
+sf       low      1.62     -40       0.08638   met
+sf       low      1.62     105       0.1227    met
+sf       low      1.98     -40       0.06652   met
+sf       low      1.98     105       0.1108    met
+fs       high     1.62     -40       0.1171    met
+fs       high     1.62     105       0.2492    met
+fs       high     1.98     -40       0.08587   met
+fs       high     1.98     105       0.1417    met
+fs       low      1.62     -40       0.08244   met
+fs       low      1.62     105       0.1467    met
+fs       low      1.98     -40       0.07119   met
+fs       low      1.98     105       0.1285    met
+=======  =======  =======  ========  ========  ======
 
 loop_fast
 ~~~~~~~~~
@@ -344,66 +338,66 @@ pm_track_fast  pm_track_deg  at least 45 deg
 =======  =======  =======  ========  ===========  ============  ======
 Process  R and C  vdd (V)  Temp (C)  pm_hold_deg  pm_track_deg  Status
 =======  =======  =======  ========  ===========  ============  ======
-tt       typical  1.62     -40       83.26        72.18         met
-tt       typical  1.62     105       77.27        65.87         met
-tt       typical  1.98     -40       83.47        75.23         met
-tt       typical  1.98     105       77.14        67.93         met
-ss       typical  1.62     -40       84.92        71.86         met
-ss       typical  1.62     105       78.05        65.45         met
-ss       typical  1.98     -40       83.59        74.73         met
-ss       typical  1.98     105       77.41        67.72         met
-ff       typical  1.62     -40       82.5         72.37         met
-ff       typical  1.62     105       76.72        65.6          met
-ff       typical  1.98     -40       83.41        75.44         met
-ff       typical  1.98     105       76.88        67.74         met
-sf       typical  1.62     -40       81.98        71.98         met
-sf       typical  1.62     105       77.27        66.25         met
-sf       typical  1.98     -40       83.57        75.53         met
-sf       typical  1.98     105       77.53        68.34         met
-fs       typical  1.62     -40       85.49        73.23         met
-fs       typical  1.62     105       77.92        66.34         met
-fs       typical  1.98     -40       83.42        75.05         met
-fs       typical  1.98     105       77.04        67.94         met
-tt       high     1.62     -40       84.93        74.76         met
-tt       high     1.62     105       78.61        68.12         met
-tt       high     1.98     -40       85.68        78.04         met
-tt       high     1.98     105       78.81        70.27         met
-tt       low      1.62     -40       81.47        69.16         met
-tt       low      1.62     105       75.81        63.2          met
-tt       low      1.98     -40       80.96        71.91         met
-tt       low      1.98     105       75.24        65.13         met
-ss       high     1.62     -40       86.36        74.36         met
-ss       high     1.62     105       79.45        67.84         met
-ss       high     1.98     -40       85.87        77.67         met
-ss       high     1.98     105       79.22        70.23         met
-ss       low      1.62     -40       83.47        69.01         met
-ss       low      1.62     105       76.56        62.64         met
-ss       low      1.98     -40       81           71.26         met
-ss       low      1.98     105       75.36        64.72         met
-ff       high     1.62     -40       84.18        74.91         met
-ff       high     1.62     105       77.93        67.72         met
-ff       high     1.98     -40       85.52        78.12         met
-ff       high     1.98     105       78.38        69.91         met
-ff       low      1.62     -40       80.62        69.37         met
-ff       low      1.62     105       75.39        63.06         met
-ff       low      1.98     -40       81.03        72.27         met
-ff       low      1.98     105       75.19        65.15         met
-sf       high     1.62     -40       83.99        74.8          met
-sf       high     1.62     105       78.88        68.71         met
-sf       high     1.98     -40       85.88        78.43         met
-sf       high     1.98     105       79.42        70.88         met
-sf       low      1.62     -40       79.53        68.48         met
-sf       low      1.62     105       75.48        63.29         met
-sf       low      1.98     -40       80.94        72.09         met
-sf       low      1.98     105       75.38        65.3          met
-fs       high     1.62     -40       86.55        75.28         met
-fs       high     1.62     105       78.76        68.08         met
-fs       high     1.98     -40       85.43        77.66         met
-fs       high     1.98     105       78.35        69.9          met
-fs       low      1.62     -40       84.61        71.04         met
-fs       low      1.62     105       77.2         64.42         met
-fs       low      1.98     -40       81.17        71.98         met
-fs       low      1.98     105       75.63        65.66         met
+tt       typical  1.62     -40       79.96        67.1          met
+tt       typical  1.62     105       74.11        61.06         met
+tt       typical  1.98     -40       80.03        70.35         met
+tt       typical  1.98     105       73.91        63.3          met
+ss       typical  1.62     -40       81.52        66.48         met
+ss       typical  1.62     105       74.78        60.42         met
+ss       typical  1.98     -40       80.09        69.73         met
+ss       typical  1.98     105       74.09        62.96         met
+ff       typical  1.62     -40       79.28        67.47         met
+ff       typical  1.62     105       73.66        60.92         met
+ff       typical  1.98     -40       80.05        70.64         met
+ff       typical  1.98     105       73.75        63.22         met
+sf       typical  1.62     -40       78.74        67.07         met
+sf       typical  1.62     105       74.05        61.4          met
+sf       typical  1.98     -40       80.13        70.65         met
+sf       typical  1.98     105       74.23        63.64         met
+fs       typical  1.62     -40       82.16        67.95         met
+fs       typical  1.62     105       74.92        61.63         met
+fs       typical  1.98     -40       80.03        70.19         met
+fs       typical  1.98     105       73.94        63.46         met
+tt       high     1.62     -40       81.95        70.02         met
+tt       high     1.62     105       75.73        63.61         met
+tt       high     1.98     -40       82.56        73.47         met
+tt       high     1.98     105       75.87        65.92         met
+tt       low      1.62     -40       77.8         63.72         met
+tt       low      1.62     105       72.34        58.06         met
+tt       low      1.98     -40       77.17        66.71         met
+tt       low      1.98     105       71.72        60.22         met
+ss       high     1.62     -40       83.31        69.34         met
+ss       high     1.62     105       76.46        63.12         met
+ss       high     1.98     -40       82.69        72.97         met
+ss       high     1.98     105       76.18        65.75         met
+ss       low      1.62     -40       79.68        63.27         met
+ss       low      1.62     105       72.97        57.29         met
+ss       low      1.98     -40       77.15        65.94         met
+ss       low      1.98     105       71.73        59.68         met
+ff       high     1.62     -40       81.28        70.33         met
+ff       high     1.62     105       75.15        63.34         met
+ff       high     1.98     -40       82.47        73.63         met
+ff       high     1.98     105       75.52        65.67         met
+ff       low      1.62     -40       77.06        64.11         met
+ff       low      1.62     105       72.05        58.07         met
+ff       low      1.98     -40       77.32        67.15         met
+ff       low      1.98     105       71.76        60.33         met
+sf       high     1.62     -40       81.05        70.21         met
+sf       high     1.62     105       75.93        64.16         met
+sf       high     1.98     -40       82.75        73.85         met
+sf       high     1.98     105       76.4         66.45         met
+sf       low      1.62     -40       75.96        63.26         met
+sf       low      1.62     105       71.95        58.15         met
+sf       low      1.98     -40       77.15        66.89         met
+sf       low      1.98     105       71.78        60.33         met
+fs       high     1.62     -40       83.56        70.36         met
+fs       high     1.62     105       76.01        63.68         met
+fs       high     1.98     -40       82.35        73.11         met
+fs       high     1.98     105       75.52        65.7          met
+fs       low      1.62     -40       80.89        65.33         met
+fs       low      1.62     105       73.92        59.4          met
+fs       low      1.98     -40       77.43        66.8          met
+fs       low      1.98     105       72.25        60.89         met
 =======  =======  =======  ========  ===========  ============  ======
 
 loop_slow
@@ -419,64 +413,64 @@ pm_track_slow  pm_track_deg  at least 45 deg
 =======  =======  =======  ========  ===========  ============  ======
 Process  R and C  vdd (V)  Temp (C)  pm_hold_deg  pm_track_deg  Status
 =======  =======  =======  ========  ===========  ============  ======
-tt       typical  1.62     -40       78.91        73.02         met
-tt       typical  1.62     105       72.98        65.59         met
-tt       typical  1.98     -40       80.94        75.88         met
-tt       typical  1.98     105       74.19        67.5          met
-ss       typical  1.62     -40       78.85        72.38         met
-ss       typical  1.62     105       73.22        65.47         met
-ss       typical  1.98     -40       80.97        75.79         met
-ss       typical  1.98     105       74.47        67.65         met
-ff       typical  1.62     -40       78.93        73.28         met
-ff       typical  1.62     105       72.74        65.42         met
-ff       typical  1.98     -40       80.91        75.88         met
-ff       typical  1.98     105       73.91        67.21         met
-sf       typical  1.62     -40       78.42        72.87         met
-sf       typical  1.62     105       73.31        66.08         met
-sf       typical  1.98     -40       81           76.07         met
-sf       typical  1.98     105       74.61        67.96         met
-fs       typical  1.62     -40       78.94        72.52         met
-fs       typical  1.62     105       72.85        65.29         met
-fs       typical  1.98     -40       80.83        75.6          met
-fs       typical  1.98     105       73.93        67.21         met
-tt       high     1.62     -40       79.97        74.58         met
-tt       high     1.62     105       73.72        66.83         met
-tt       high     1.98     -40       82.18        77.5          met
-tt       high     1.98     105       75.04        68.73         met
-tt       low      1.62     -40       77.75        71.15         met
-tt       low      1.62     105       72.2         64.12         met
-tt       low      1.98     -40       79.57        73.98         met
-tt       low      1.98     105       73.29        66.07         met
-ss       high     1.62     -40       79.95        74.06         met
-ss       high     1.62     105       74.06        66.86         met
-ss       high     1.98     -40       82.26        77.47         met
-ss       high     1.98     105       75.42        69.02         met
-ss       low      1.62     -40       77.61        70.34         met
-ss       low      1.62     105       72.33        63.81         met
-ss       low      1.98     -40       79.53        73.79         met
-ss       low      1.98     105       73.44        66.07         met
-ff       high     1.62     -40       79.93        74.75         met
-ff       high     1.62     105       73.36        66.52         met
-ff       high     1.98     -40       82.09        77.41         met
-ff       high     1.98     105       74.63        68.31         met
-ff       low      1.62     -40       77.83        71.54         met
-ff       low      1.62     105       72.1         64.1          met
-ff       low      1.98     -40       79.61        74.08         met
-ff       low      1.98     105       73.15        65.94         met
-sf       high     1.62     -40       79.61        74.54         met
-sf       high     1.62     105       74.17        67.43         met
-sf       high     1.98     -40       82.28        77.73         met
-sf       high     1.98     105       75.59        69.33         met
-sf       low      1.62     -40       76.93        70.75         met
-sf       low      1.62     105       72.38        64.5          met
-sf       low      1.98     -40       79.57        74.13         met
-sf       low      1.98     105       73.54        66.37         met
-fs       high     1.62     -40       79.92        74.07         met
-fs       high     1.62     105       73.42        66.39         met
-fs       high     1.98     -40       81.97        77.13         met
-fs       high     1.98     105       74.6         68.26         met
-fs       low      1.62     -40       77.86        70.65         met
-fs       low      1.62     105       72.27        63.98         met
-fs       low      1.98     -40       79.57        73.81         met
-fs       low      1.98     105       73.24        65.98         met
+tt       typical  1.62     -40       76.36        69.18         met
+tt       typical  1.62     105       70.28        61.63         met
+tt       typical  1.98     -40       78.29        72.01         met
+tt       typical  1.98     105       71.44        63.54         met
+ss       typical  1.62     -40       76.27        68.43         met
+ss       typical  1.62     105       70.48        61.4          met
+ss       typical  1.98     -40       78.29        71.86         met
+ss       typical  1.98     105       71.67        63.62         met
+ff       typical  1.62     -40       76.41        69.51         met
+ff       typical  1.62     105       70.1         61.53         met
+ff       typical  1.98     -40       78.29        72.05         met
+ff       typical  1.98     105       71.22        63.33         met
+sf       typical  1.62     -40       75.86        69.07         met
+sf       typical  1.62     105       70.56        62.06         met
+sf       typical  1.98     -40       78.32        72.18         met
+sf       typical  1.98     105       71.8         63.93         met
+fs       typical  1.62     -40       76.4         68.63         met
+fs       typical  1.62     105       70.22        61.4          met
+fs       typical  1.98     -40       78.19        71.75         met
+fs       typical  1.98     105       71.26        63.35         met
+tt       high     1.62     -40       77.66        71.03         met
+tt       high     1.62     105       71.26        63.13         met
+tt       high     1.98     -40       79.79        73.92         met
+tt       high     1.98     105       72.53        65.03         met
+tt       low      1.62     -40       74.9         66.95         met
+tt       low      1.62     105       69.23        59.84         met
+tt       low      1.98     -40       76.61        69.76         met
+tt       low      1.98     105       70.26        61.81         met
+ss       high     1.62     -40       77.62        70.41         met
+ss       high     1.62     105       71.55        63.06         met
+ss       high     1.98     -40       79.84        73.84         met
+ss       high     1.98     105       72.86        65.24         met
+ss       low      1.62     -40       74.74        66.02         met
+ss       low      1.62     105       69.3         59.43         met
+ss       low      1.98     -40       76.54        69.51         met
+ss       low      1.98     105       70.36        61.73         met
+ff       high     1.62     -40       77.66        71.26         met
+ff       high     1.62     105       70.96        62.9          met
+ff       high     1.98     -40       79.72        73.88         met
+ff       high     1.98     105       72.18        64.68         met
+ff       low      1.62     -40       75.02        67.41         met
+ff       low      1.62     105       69.19        59.91         met
+ff       low      1.98     -40       76.69        69.9          met
+ff       low      1.98     105       70.18        61.75         met
+sf       high     1.62     -40       77.29        71            met
+sf       high     1.62     105       71.67        63.67         met
+sf       high     1.98     -40       79.86        74.12         met
+sf       high     1.98     105       73.04        65.56         met
+sf       low      1.62     -40       74.1         66.63         met
+sf       low      1.62     105       69.36        60.17         met
+sf       low      1.98     -40       76.6         69.9          met
+sf       low      1.98     105       70.46        62.04         met
+fs       high     1.62     -40       77.63        70.49         met
+fs       high     1.62     105       71.03        62.76         met
+fs       high     1.98     -40       79.6         73.58         met
+fs       high     1.98     105       72.17        64.66         met
+fs       low      1.62     -40       75.01        66.38         met
+fs       low      1.62     105       69.38        59.77         met
+fs       low      1.98     -40       76.62        69.59         met
+fs       low      1.98     105       70.28        61.81         met
 =======  =======  =======  ========  ===========  ============  ======

@@ -166,3 +166,5 @@ Slew at the crossings with resistors and capacitors high
 --------------------------------------------------------
 
 The crossing run on commit e888ea5 met every row that binds at its conditions, but ``settle_fast`` at the ff process with resistors and capacitors high, 1.62 V and 105 C read 0.4965 mV against 0.5 mV, and ``droop`` read 0.28 to 0.51 mV at 1.62 V and 105 C with high resistors and capacitors at tt, ff and fs. ``droop`` binds only at ff_hot, and at these crossings it measures the end of the same slew-limited settling. Cc was cut in the extracted netlists of those runs: 55.4 um sides gave 0.402 mV at the ff crossing and 0.360 mV at the fs one, 53 um 0.238 and 0.254 mV, and 50 um 0.101 and 0.124 mV. Each step costs noise, as the first stage's share grows with kT/Cc. With the layout redrawn, a full ``signoff run`` gave a noise estimate at ff_hot, fast mode, of 170.2 uV with 58 um, 177.5 uV with 53 um and 182.9 uV with 50 um, and a fast track margin at ff_hot of 65.1, 60.3 and 57.0 degrees. Cc is now 53 um (5.7 pF), by hand after the sizing run, which keeps twice the margin at the worst crossing for 4 percent more noise.
+
+The crossing run on commit 41711f1 (``python3 tools/crossings.py --jobs 6 --commit HEAD``) met every row in all 360 cases. Its worst figures are 0.241 mV of ``settle_fast`` and 0.072 mV of ``memory`` at the fs process with high resistors and capacitors, 1.62 V and 105 C, and 57.3 degrees of fast track margin at the ss process with low resistors and capacitors, 1.62 V and 105 C.

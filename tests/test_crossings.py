@@ -296,7 +296,7 @@ def test_main_reports_progress_and_keeps_every_case(tmp_path, monkeypatch, capsy
 
 
 def test_table_is_valid_restructured_text(tmp_path):
-    docutils = pytest.importorskip("docutils.core")
+    import docutils.core as docutils
     one, other = case(), case(process="tt", vdd=1.98, temp=-40.0)
     outcomes = [crossings.Outcome(one, "settle_fast", "error_mv", 1.94, "at most 0.5 mV", "missed", "outside the limit"),
                 crossings.Outcome(other, "settle_fast", "error_mv", 0.04, "at most 0.5 mV", "met")]

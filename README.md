@@ -36,7 +36,7 @@ The first line installs the Python packages and runs the whole circuit at the ty
 | Magic 8.3, netgen 1.5 | `make layout` draws the OTA and the boosted switch; `signoff` runs DRC, LVS and extraction with them |
 | KLayout 0.30 (its Python module under `$PYTHON_EXE`) | `make layout-png` draws the layout pictures |
 | SKY130 PDK under `$PDK_ROOT` | Device models (`libs.tech/combined`) |
-| Python 3.11 with NumPy, SciPy, pytest | Sizing tool, bench measurements, tests (`requirements.txt`) |
+| Python 3.11 with NumPy, SciPy, pytest, Matplotlib, docutils | Sizing tool, bench measurements, tests, datasheet plots (`requirements.txt`) |
 
 ## Results
 
