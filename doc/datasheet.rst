@@ -48,6 +48,11 @@ Conditions
      - 1.98
      - 105
      - low
+   * - fs_hot
+     - fast NMOS, slow PMOS
+     - 1.62
+     - 105
+     - high
 
 Every testbench drives ``vin`` through 200 ohm and 1 pF, ``vcm`` through 1 kohm, ``clk`` through 100 ohm with 0.5 ns edges, ``speed`` through 1 kohm, and ``vdd`` through 1 ohm, and loads ``vout`` with 1 pF.
 
@@ -78,97 +83,97 @@ The table gives the figure of each row at each corner. Offset is the mean plus o
      - 
      - 
      - 
-     - schematic
+     - extracted bootswitch and ota, other blocks schematic
    * - function
      - <= 12
      - mV
      - 2.972
-     - 2
-     - 2.112
+     - 1.995
+     - 2.11
      - 4.063
-     - 4.052
-     - 2.028
-     - schematic
+     - 4.053
+     - 2.03
+     - extracted bootswitch and ota, other blocks schematic
    * - settle_fast
      - <= 0.5
      - mV
-     - 0.1109
-     - 0.1321
-     - 0.193
-     - 0.07546
-     - 0.1222
-     - 0.3163
-     - schematic
+     - 0.1003
+     - 0.1242
+     - 0.1374
+     - 0.06912
+     - 0.1135
+     - 0.2413
+     - extracted bootswitch and ota, other blocks schematic
    * - settle_slow
      - <= 0.5
      - mV
-     - 0.09463
-     - 0.1418
-     - 0.1533
-     - 0.05617
-     - 0.08986
-     - 0.2052
-     - schematic
+     - 0.07834
+     - 0.1115
+     - 0.1215
+     - 0.04727
+     - 0.07695
+     - 0.1331
+     - extracted bootswitch and ota, other blocks schematic
    * - pm_hold_fast
      - >= 55
      - deg
-     - 80.34
-     - 86.36
-     - 79.45
-     - 81.03
-     - 75.19
-     - 78.76
-     - schematic
+     - 77.09
+     - 83.31
+     - 76.46
+     - 77.32
+     - 71.76
+     - 76.01
+     - extracted bootswitch and ota, other blocks schematic
    * - pm_hold_slow
      - >= 55
      - deg
-     - 77.5
-     - 79.95
-     - 74.06
-     - 79.61
-     - 73.15
-     - 73.42
-     - schematic
+     - 74.85
+     - 77.62
+     - 71.55
+     - 76.69
+     - 70.18
+     - 71.03
+     - extracted bootswitch and ota, other blocks schematic
    * - pm_track_fast
      - >= 45
      - deg
-     - 70.97
-     - 74.36
-     - 67.84
-     - 72.27
-     - 65.15
-     - 68.08
-     - schematic
+     - 66.21
+     - 69.34
+     - 63.12
+     - 67.15
+     - 60.33
+     - 63.68
+     - extracted bootswitch and ota, other blocks schematic
    * - pm_track_slow
      - >= 45
      - deg
-     - 71.47
-     - 74.06
-     - 66.86
-     - 74.08
-     - 65.94
-     - 66.39
-     - schematic
+     - 67.59
+     - 70.41
+     - 63.06
+     - 69.9
+     - 61.75
+     - 62.76
+     - extracted bootswitch and ota, other blocks schematic
    * - startup
      - <= 5
      - us
      - 0
-     - 1.794
+     - 1.792
      - 0
      - 0
      - 0
      - 0
-     - schematic
+     - extracted bootswitch and ota, other blocks schematic
    * - offset
      - >= -12 and <= 12
      - mV
-     - 2.7 to 2.752
+     - 2.7 to 2.751
      - 
      - 
      - 
      - 
      - 
-     - schematic
+     - extracted bootswitch and ota, other blocks schematic
    * - droop
      - <= 0.25
      - mV
@@ -176,9 +181,9 @@ The table gives the figure of each row at each corner. Offset is the mean plus o
      - 
      - 
      - 
-     - 0.1304
+     - 0.1224
      - 
-     - schematic
+     - extracted bootswitch and ota, other blocks schematic
    * - supply_fast
      - <= 0.7
      - mA
@@ -188,7 +193,7 @@ The table gives the figure of each row at each corner. Offset is the mean plus o
      - 
      - 
      - 
-     - schematic
+     - extracted bootswitch and ota, other blocks schematic
    * - supply_slow
      - <= 0.16
      - mA
@@ -198,17 +203,17 @@ The table gives the figure of each row at each corner. Offset is the mean plus o
      - 
      - 
      - 
-     - schematic
+     - extracted bootswitch and ota, other blocks schematic
    * - memory
      - <= 0.1
      - mV
-     - 0.03314
-     - 0.04571
-     - 0.04553
-     - 0.02092
-     - 0.03109
-     - 0.05767
-     - schematic
+     - 0.02763
+     - 0.03542
+     - 0.03745
+     - 0.01944
+     - 0.02735
+     - 0.07198
+     - extracted bootswitch and ota, other blocks schematic
    * - phase_nonoverlap
      - >= 0.5
      - ns
@@ -218,7 +223,7 @@ The table gives the figure of each row at each corner. Offset is the mean plus o
      - 0.7531
      - 0.8775
      - 1.358
-     - schematic
+     - extracted bootswitch and ota, other blocks schematic
    * - phase_nonoverlap_max
      - <= 3
      - ns
@@ -228,7 +233,7 @@ The table gives the figure of each row at each corner. Offset is the mean plus o
      - 0.7901
      - 0.9783
      - 1.54
-     - schematic
+     - extracted bootswitch and ota, other blocks schematic
    * - phase_p1e_lead
      - >= 0.3
      - ns
@@ -238,7 +243,7 @@ The table gives the figure of each row at each corner. Offset is the mean plus o
      - 0.5283
      - 0.6567
      - 1.017
-     - schematic
+     - extracted bootswitch and ota, other blocks schematic
    * - noise_estimate_fast
      - <= 120
      - uV
@@ -248,7 +253,7 @@ The table gives the figure of each row at each corner. Offset is the mean plus o
      - 
      - 
      - 
-     - schematic
+     - extracted bootswitch and ota, other blocks schematic
    * - noise_estimate_slow
      - <= 120
      - uV
@@ -258,7 +263,7 @@ The table gives the figure of each row at each corner. Offset is the mean plus o
      - 
      - 
      - 
-     - schematic
+     - extracted bootswitch and ota, other blocks schematic
    * - settle_fast_fs_hot
      - <= 0.5
      - mV
@@ -268,9 +273,9 @@ The table gives the figure of each row at each corner. Offset is the mean plus o
      - 
      - 
      - 
-     - schematic
+     - extracted bootswitch and ota, other blocks schematic
 
-Run: ``signoff run signoff/ibahold.toml, commit e888ea5+changes``.
+Run: ``signoff run signoff/ibahold.toml, commit 34cf181``.
 
 The OTA and the boosted switch are simulated from their extracted layouts (the Source column names what each row read). The phase generator, the sampling network and the bias are schematics with junction areas on every device and estimated wire capacitance on the longer nets. The corner fs_hot is the fs process with resistors and capacitors high at 1.62 V and 105 C, the crossing where the input pair had the least headroom.
 

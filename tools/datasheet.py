@@ -24,7 +24,7 @@ def commit():
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise SystemExit("error: not a git checkout")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", "spice", "benches", "signoff"], cwd=ROOT,
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "spice", "benches", "layout", "signoff/ibahold.toml"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     return result.stdout.strip() + ("+changes" if dirty else "")
 

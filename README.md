@@ -40,30 +40,30 @@ The first line installs the Python packages and runs the whole circuit at the ty
 
 ## Results
 
-All figures come from one `signoff run signoff/ibahold.toml` on commit e888ea5. The OTA and the boosted switch are simulated from their extracted layouts in every testbench (the switch in both of its places), and the phase generator, the sampling network and the bias from their schematics. The worst of the six corners is given (the five of the specification and fs_hot, the fs process with resistors and capacitors high at 1.62 V and 105 C), and `doc/datasheet.rst` has every corner.
+All figures come from the `signoff run signoff/ibahold.toml` of one `.ci/run` on a clean clone of commit 34cf181. The OTA and the boosted switch are simulated from their extracted layouts in every testbench (the switch in both of its places), and the phase generator, the sampling network and the bias from their schematics. The worst of the six corners is given (the five of the specification and fs_hot, the fs process with resistors and capacitors high at 1.62 V and 105 C), and `doc/datasheet.rst` has every corner.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_tt, held-value error | at most 12 mV | 2.97 mV | tt | met |
 | function, held-value error | at most 12 mV | 4.06 mV | ff_cold | met |
-| memory, one level from 0.4 V and from 1.2 V | at most 0.1 mV | 0.058 mV | fs_hot | met |
-| settle_fast, 80 ns into hold | at most 0.5 mV | 0.316 mV | fs_hot | met |
-| settle_fast_fs_hot, both supply ends | at most 0.5 mV | 0.316 mV | fs_hot, 1.62 V | met |
-| settle_slow, 400 ns into hold | at most 0.5 mV | 0.205 mV | fs_hot | met |
-| pm_hold_fast | at least 55 deg | 75.2 deg | ff_hot | met |
-| pm_hold_slow | at least 55 deg | 73.1 deg | ff_hot | met |
-| pm_track_fast | at least 45 deg | 65.1 deg | ff_hot | met |
-| pm_track_slow | at least 45 deg | 65.9 deg | ff_hot | met |
+| memory, one level from 0.4 V and from 1.2 V | at most 0.1 mV | 0.072 mV | fs_hot | met |
+| settle_fast, 80 ns into hold | at most 0.5 mV | 0.241 mV | fs_hot | met |
+| settle_fast_fs_hot, both supply ends | at most 0.5 mV | 0.241 mV | fs_hot, 1.62 V | met |
+| settle_slow, 400 ns into hold | at most 0.5 mV | 0.133 mV | fs_hot | met |
+| pm_hold_fast | at least 55 deg | 71.8 deg | ff_hot | met |
+| pm_hold_slow | at least 55 deg | 70.2 deg | ff_hot | met |
+| pm_track_fast | at least 45 deg | 60.3 deg | ff_hot | met |
+| pm_track_slow | at least 45 deg | 61.7 deg | ff_hot | met |
 | startup | at most 5 us | 1.79 us | ss_cold | met |
 | offset, mean and 3 sigma of 30 samples | within 12 mV | 2.70 to 2.75 mV | tt | met |
-| droop, 500 ns at ff_hot | at most 0.25 mV | 0.130 mV | ff_hot | met |
+| droop, 500 ns at ff_hot | at most 0.25 mV | 0.122 mV | ff_hot | met |
 | supply_fast | at most 0.7 mA | 0.460 mA | tt | met |
 | supply_slow | at most 0.16 mA | 0.105 mA | tt | met |
 | phase_nonoverlap | at least 0.5 ns | 0.753 ns | ff_cold | met |
 | phase_nonoverlap_max | at most 3 ns | 1.78 ns | ss_hot | met |
 | phase_p1e_lead | at least 0.3 ns | 0.528 ns | ff_cold | met |
-| noise_estimate_fast, 105 C | at most 120 uV | 170.2 uV | ff_hot | unmet, pending |
-| noise_estimate_slow, 105 C | at most 120 uV | 169.8 uV | ff_hot | unmet, pending |
+| noise_estimate_fast, 105 C | at most 120 uV | 177.5 uV | ff_hot | unmet, pending |
+| noise_estimate_slow, 105 C | at most 120 uV | 177.9 uV | ff_hot | unmet, pending |
 | noise, model and agreement rows | | | | not built, pending |
 | control logic rows | | | | not built, pending |
 
