@@ -89,7 +89,7 @@ All figures come from the `signoff run signoff/ibahold.toml` of one `.ci/run` on
 | `benches/` | ngspice testbenches run by `signoff`. A fast and a slow deck share one `.body.sp`. `function.sp` is written by `function_stimulus.py` |
 | `measure/` | The testbenches' measurements (`python3 -m measure.post`) and the output noise estimate (`python3 -m measure.noise`), which the sizing tool also imports |
 | `sizing/` | The minimax sizing tool and its own small testbench bodies |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `tests/` | pytest tests, with their inputs, the planted faults among them, in `tests/cases/` |
 | `signoff/` | The sign-off configurations (`ibahold.toml`, `ota.toml`, `bootswitch.toml`), the locked limits and the pending list |
 | `tools/` | `datasheet.py`, `crossings.py` (the crossing table) and `layout_png.py` |
 | `doc/` | Datasheet (generated from `datasheet.rst.in`), design review, design notes, the crossing table and the layout pictures |
