@@ -335,6 +335,19 @@ proc finish_row {} {
     set row_width [expr {max($row_width, $cursor)}]
 }
 
+# Place matched units in the given order between two shorted dummies
+# Terminals map each device to its drain, gate, source and bulk, and the dummies tie all four to the rail.
+proc matched {group type w l nf dummy_nf rail terminals order} {
+    set shorted [list $rail $rail $rail $rail]
+    set units {}
+    device xdummy_${group}_left $type $w $l $dummy_nf $shorted 0.5
+    foreach name $order {
+        dict incr units $name
+        device ${name}_[dict get $units $name] $type $w $l $nf [dict get $terminals $name] 0.5
+    }
+    device xdummy_${group}_right $type $w $l $dummy_nf $shorted 0.5
+}
+
 proc draw_ota {} {
     global cursor tracks taps origin floor spines reach row_width output
     puts "ota: drawing"
@@ -356,15 +369,8 @@ proc draw_ota {} {
 
     # Interdigitate the mirror, one finger a unit, between shorted dummies
     start_row 7.6 {first 0.5 mirror 0.5 vss 0.8} {mirror 0.5 vss 0.5}
-    set shorted {vss vss vss vss}
-    set terminals {xm3 {mirror mirror vss vss} xm4 {first mirror vss vss}}
-    set units {xm3 0 xm4 0}
-    device xdummy_mirror_left nfet_lvt 13.155 3 1 $shorted 0.5
-    foreach name {xm3 xm4 xm3 xm4 xm4 xm3 xm4 xm3} {
-        dict incr units $name
-        device ${name}_[dict get $units $name] nfet_lvt 13.155 3 1 [dict get $terminals $name] 0.5
-    }
-    device xdummy_mirror_right nfet_lvt 13.155 3 1 $shorted 0.5
+    matched mirror nfet_lvt 13.155 3 1 1 vss {xm3 {mirror mirror vss vss} xm4 {first mirror vss vss}} \
+        {xm3 xm4 xm3 xm4 xm4 xm3 xm4 xm3}
     finish_row
 
     # Place the output device, the slow-mode switch and the nulling resistors
@@ -378,15 +384,8 @@ proc draw_ota {} {
 
     # Place the input pair common-centroid, four units each, between shorted dummies
     start_row 9.0 {tail 0.8 first 0.5 mirror 0.5 vdd 0.8} {inp 0.5 inn 0.5 vdd 0.5}
-    set shorted {vdd vdd vdd vdd}
-    set terminals {xm1 {first inp tail vdd} xm2 {mirror inn tail vdd}}
-    set units {xm1 0 xm2 0}
-    device xdummy_pair_left pfet_lvt 15.85 0.52 2 $shorted 0.5
-    foreach name {xm1 xm2 xm2 xm1 xm1 xm2 xm2 xm1} {
-        dict incr units $name
-        device ${name}_[dict get $units $name] pfet_lvt 15.85 0.52 4 [dict get $terminals $name] 0.5
-    }
-    device xdummy_pair_right pfet_lvt 15.85 0.52 2 $shorted 0.5
+    matched pair pfet_lvt 15.85 0.52 4 2 vdd {xm1 {first inp tail vdd} xm2 {mirror inn tail vdd}} \
+        {xm1 xm2 xm2 xm1 xm1 xm2 xm2 xm1}
     finish_row
 
     # Place the reference diode between the tail and the output load
