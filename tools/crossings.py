@@ -417,27 +417,21 @@ def jobs_count(text):
     return count
 
 
-def bench_list(text):
-    names = [name for name in text.split(",") if name]
-    unknown = [name for name in names if name not in BENCHES]
-    if unknown or not names:
-        raise argparse.ArgumentTypeError(f"--benches takes some of {', '.join(BENCHES)}, not {text!r}")
-    return names
-
-
-def process_list(text):
-    names = [name for name in text.split(",") if name]
-    unknown = [name for name in names if name not in PROCESSES]
-    if unknown or not names:
-        raise argparse.ArgumentTypeError(f"--passives-on takes some of {', '.join(PROCESSES)}, not {text!r}")
-    return names
+def subset(option, allowed):
+    """An argument type for a comma-separated subset of allowed names."""
+    def parse(text):
+        names = [name for name in text.split(",") if name]
+        if not names or any(name not in allowed for name in names):
+            raise argparse.ArgumentTypeError(f"{option} takes some of {', '.join(allowed)}, not {text!r}")
+        return names
+    return parse
 
 
 def parser():
     result = argparse.ArgumentParser(prog="tools/crossings.py", description="Run the shortest benches at the crossings of the specification's ranges.")
     result.add_argument("--jobs", type=jobs_count, default=4, help=f"runs at a time, 1 to {MAX_JOBS} (default 4)")
-    result.add_argument("--benches", type=bench_list, default=list(BENCHES), help="comma-separated subset of the benches")
-    result.add_argument("--passives-on", type=process_list, default=list(PROCESSES),
+    result.add_argument("--benches", type=subset("--benches", BENCHES), default=list(BENCHES), help="comma-separated subset of the benches")
+    result.add_argument("--passives-on", type=subset("--passives-on", PROCESSES), default=list(PROCESSES),
                         help="processes that also run with resistors and capacitors high and low (default all)")
     result.add_argument("--commit", help="run on this commit, exported with git archive, in place of the work tree")
     result.add_argument("--table-only", action="store_true", help="rewrite the table from the last results, simulating nothing")

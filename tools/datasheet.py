@@ -42,23 +42,17 @@ def read_values(path):
 
 
 def configuration():
+    """Rows, corner names and drawn cells of the locked limits and the project's configuration."""
     import tomllib
 
     with open(ROOT / "signoff" / "ibahold.limits.toml", "rb") as handle:
         table = tomllib.load(handle)
     with open(ROOT / "signoff" / "ibahold.toml", "rb") as handle:
         project = tomllib.load(handle)
-    table["spec"] += project.get("spec", [])
-    table["corner"] += project.get("corner", [])
-    return table
-
-
-def limits():
-    return configuration()["spec"]
-
-
-def corners():
-    return [corner["name"] for corner in configuration()["corner"]]
+    specs = table["spec"] + project.get("spec", [])
+    corners = [corner["name"] for corner in table["corner"] + project.get("corner", [])]
+    drawn = [cell["name"] for cell in project.get("cell", []) if cell.get("layout")]
+    return specs, corners, drawn
 
 
 def limit_text(spec):
@@ -70,18 +64,15 @@ def limit_text(spec):
     return " and ".join(parts)
 
 
-def source(netlist):
+def source(netlist, drawn):
     """Name the netlists of a row, as signoff calls a run with any schematic block a schematic run."""
-    import tomllib
-
-    with open(ROOT / "signoff" / "ibahold.toml", "rb") as handle:
-        drawn = [cell["name"] for cell in tomllib.load(handle).get("cell", []) if cell.get("layout")]
     if netlist == "schematic" and drawn:
         return f"extracted {' and '.join(drawn)}, other blocks schematic"
     return netlist
 
 
 def table(values, run_name):
+    specs, corners, drawn = configuration()
     lines = [
         ".. list-table::",
         "   :header-rows: 1",
@@ -90,9 +81,9 @@ def table(values, run_name):
         "     - Limit",
         "     - Unit",
     ]
-    lines += [f"     - {corner}" for corner in corners()]
+    lines += [f"     - {corner}" for corner in corners]
     lines.append("     - Source")
-    for spec in limits():
+    for spec in specs:
         records = values.get(spec["name"])
         if not records:
             continue
@@ -103,7 +94,7 @@ def table(values, run_name):
         lines.append(f"   * - {spec['name']}")
         lines.append(f"     - {limit_text(spec)}")
         lines.append(f"     - {spec.get('unit', '')}")
-        for corner in corners():
+        for corner in corners:
             found = by_corner.get(corner)
             if not found:
                 lines.append("     - ")
@@ -111,7 +102,7 @@ def table(values, run_name):
                 lines.append(f"     - {found[0]:.4g}")
             else:
                 lines.append(f"     - {min(found):.4g} to {max(found):.4g}")
-        lines.append(f"     - {source(records[0]['netlist'])}")
+        lines.append(f"     - {source(records[0]['netlist'], drawn)}")
     lines += ["", f"Run: ``{run_name}``."]
     return "\n".join(lines)
 
