@@ -98,47 +98,42 @@ def junctions(width, fingers):
     return area, perimeter
 
 
+def _device_line(lines, device):
+    """Index of the one line that holds the device."""
+    found = [index for index, line in enumerate(lines) if (line.split() or [""])[0].lower() == device]
+    if len(found) != 1:
+        raise DesignError(f"device {device} appears {len(found)} times, expected once")
+    return found[0]
+
+
 def rewrite(text, device, key, value):
     """Set one parameter of one device line, keeping junctions consistent."""
     lines = text.splitlines(keepends=True)
-    found = 0
-    for index, line in enumerate(lines):
-        fields = line.split()
-        if not fields or fields[0].lower() != device:
-            continue
-        found += 1
-        if key == "side":
-            line = _set(_set(line, "w", value), "l", value)
-        elif key == "w":
-            fingers = int(_parameter(line, "nf") or 1)
-            value = round(value / (0.01 * fingers)) * 0.01 * fingers
-            area, perimeter = junctions(value, fingers)
-            line = _set(line, "w", value)
-            for name, number in (("ad", area), ("as", area), ("pd", perimeter), ("ps", perimeter)):
-                line = _set(line, name, number)
-        else:
-            line = _set(line, key, round(value, 2))
-        lines[index] = line
-    if found != 1:
-        raise DesignError(f"device {device} appears {found} times, expected once")
+    index = _device_line(lines, device)
+    line = lines[index]
+    if key == "side":
+        line = _set(_set(line, "w", value), "l", value)
+    elif key == "w":
+        fingers = int(_parameter(line, "nf") or 1)
+        value = round(value / (0.01 * fingers)) * 0.01 * fingers
+        area, perimeter = junctions(value, fingers)
+        line = _set(line, "w", value)
+        for name, number in (("ad", area), ("as", area), ("pd", perimeter), ("ps", perimeter)):
+            line = _set(line, name, number)
+    else:
+        line = _set(line, key, round(value, 2))
+    lines[index] = line
     return "".join(lines)
 
 
 def set_model(text, device, model):
     """Put one device on another model of the kit."""
     lines = text.splitlines(keepends=True)
-    found = 0
-    for index, line in enumerate(lines):
-        fields = line.split()
-        if not fields or fields[0].lower() != device:
-            continue
-        found += 1
-        new, count = re.subn(r"\bsky130_fd_pr__\w+", model, line, count=1)
-        if count != 1:
-            raise DesignError(f"no kit model on line: {line.strip()}")
-        lines[index] = new
-    if found != 1:
-        raise DesignError(f"device {device} appears {found} times, expected once")
+    index = _device_line(lines, device)
+    new, count = re.subn(r"\bsky130_fd_pr__\w+", model, lines[index], count=1)
+    if count != 1:
+        raise DesignError(f"no kit model on line: {lines[index].strip()}")
+    lines[index] = new
     return "".join(lines)
 
 

@@ -60,7 +60,7 @@ def run_bench(folder, name, title, header, cells, mode, body):
 
     # clear the last candidate's records
     # ngspice goes on to the end marker after a failed analysis, so an old record could pass for a new one.
-    for stale in folder.glob("*.dat"):
+    for stale in [*folder.glob("*.dat"), *folder.glob("*.raw")]:
         stale.unlink()
     (folder / "cells.spice").write_text(netlists(cells))
 
@@ -84,8 +84,6 @@ def run_loops(folder, header, cells, mode):
 
 
 def run_noise(folder, header, cells, mode):
-    for stale in Path(folder).glob("noise_*.raw"):
-        stale.unlink()
     run_bench(folder, "noise", f"Noise, {mode} mode", header, cells, mode, NOISE_BODY)
     hold = noise.read_raw(Path(folder) / "noise_hold.raw")
     track = noise.read_raw(Path(folder) / "noise_track.raw")
