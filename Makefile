@@ -27,8 +27,10 @@ check: test signoff
 tt: build
 	signoff sim signoff/ibahold.toml function --corner tt
 
+# at most 300 evaluations; the guard keeps every row that the start point meets met
+EVALUATIONS ?= 300
 size:
-	set -o pipefail; $(PYTHON) -m sizing --corners tt ss_cold ss_hot ff_cold ff_hot --modes fast slow --evaluations 300 --jobs 10 --write 2>&1 | tee sizing/size.log
+	set -o pipefail; $(PYTHON) -m sizing --corners tt ss_cold ss_hot ff_cold ff_hot --modes fast slow --evaluations $(EVALUATIONS) --jobs 10 --guard --write 2>&1 | tee sizing/size.log
 
 corners-log:
 	set -o pipefail; $(PYTHON) -m sizing --corners tt ss_cold ss_hot ff_cold ff_hot --modes fast slow --evaluations 1 --jobs 10 2>&1 | tee sizing/corners.log

@@ -25,6 +25,8 @@ def parser():
     for choice in design.CHOICES:
         options.add_argument(f"--{choice.name}", choices=sorted(choice.options), default=design.FIXED[choice.name],
                              help=f"fixed for the whole search (default {design.FIXED[choice.name]})")
+    options.add_argument("--guard", action="store_true",
+                         help="no error may pass max(0, its error at the start point)")
     options.add_argument("--write", action="store_true", help="write the best sizes into spice/")
     return options
 
@@ -75,19 +77,19 @@ def main(argv=None):
           f"{args.jobs} jobs")
     print(f"fixed  {'  '.join(f'{name}={option}' for name, option in fixed.items())}")
     print(f"start  {show(values)}")
+    if args.guard:
+        print("guard  no error may pass max(0, its error at the start point)")
     evaluator = Evaluator(args.corners, args.modes, Path(args.workdir), args.jobs)
-    best_seen = {}
+    records = {}
 
     # evaluate one point of the unit box
     def evaluate(point):
         sizes = {variable.name: variable.value(unit) for variable, unit in zip(design.VARIABLES, point)}
         items, figures = evaluator(design.apply(cells, sizes))
-        worst = errors.worst(items)[2]
-        if not best_seen or worst < best_seen["error"]:
-            best_seen.update(error=worst, items=items, figures=figures)
+        records[tuple(np.round(point, 12))] = (items, figures)
         return items
 
-    search = Search(evaluate, max_evaluations=args.evaluations)
+    search = Search(evaluate, max_evaluations=args.evaluations, guard=args.guard)
     start_point = np.array([variable.unit(values[variable.name]) for variable in design.VARIABLES])
     error, point, spec, corner = search.solve(start_point)
     best = design.apply(cells, {variable.name: variable.value(unit) for variable, unit in zip(design.VARIABLES, point)})
@@ -98,7 +100,7 @@ def main(argv=None):
     print(f"best max error {error:+.4f}, binding {spec} at {corner}")
     print(f"best   {show(design.current(best))}")
     print(f"fixed  {'  '.join(f'{name}={option}' for name, option in design.chosen(best).items())}")
-    items, figures = best_seen["items"], best_seen["figures"]
+    items, figures = records[tuple(np.round(point, 12))]
     print("\nfigures of the best point")
     for (corner_name, mode), result in figures.items():
         print(f"  {corner_name}/{mode}: " + "  ".join(f"{key}={value:.4g}" for key, value in sorted(result.items())))

@@ -6,33 +6,71 @@ from scipy.optimize import minimize
 from sizing import errors
 
 
-class Search:
-    """x* = argmin max e_i(x) by Nelder-Mead, with a bounded count of evaluations."""
+# A point that lets any error pass its allowance scores this plus the excess,
+# above every real largest error and below FAILED.
+GUARD = 10.0
 
-    def __init__(self, evaluate, max_evaluations=300, report=print):
+
+class Search:
+    """x* = argmin max e_i(x) by Nelder-Mead, with a bounded count of evaluations.
+
+    With `guard`, the errors at the start point set an allowance for every
+    specification and corner: max(0, e_i(start)). A point where any error
+    passes its allowance scores GUARD + the largest excess, so while a row
+    that the sizes can't bring to target binds, the search may not buy its
+    gain by letting a met row miss or a missed one miss by more.
+    """
+
+    def __init__(self, evaluate, max_evaluations=300, report=print, guard=False):
         if not 1 <= max_evaluations <= 300:
             raise ValueError("the search takes 1 to 300 evaluations")
         self.evaluate = evaluate
         self.max_evaluations = max_evaluations
         self.report = report
+        self.guard = guard
+        self.allowance = None
         self.count = 0
         self.best = None
+        self.seen = {}
+
+    def score(self, items):
+        """(score, spec, corner, largest error) of one evaluation."""
+        spec, corner, error = errors.worst(items)
+        if not self.guard or error >= errors.FAILED:
+            return error, spec, corner, error
+        if self.allowance is None:
+            self.allowance = {(name, where): max(0.0, errors.clean(value)) for name, where, value in items}
+        excess = [(errors.clean(value) - self.allowance.get((name, where), 0.0), name, where)
+                  for name, where, value in items]
+        over, name, where = max(excess)
+        if over > 0:
+            return GUARD + over, name, where, error
+        return error, spec, corner, error
 
     def objective(self, x):
-        """Largest normalized error at x; each call is one evaluation."""
+        """Score of x (its largest normalized error unless a guard acts); each call is one evaluation."""
+        key = tuple(np.round(np.asarray(x, dtype=float), 12))
+        if key in self.seen:
+            return self.seen[key]
         if self.count >= self.max_evaluations:
             return errors.FAILED
         self.count += 1
         items = self.evaluate(np.asarray(x, dtype=float))
-        spec, corner, error = errors.worst(items)
-        self.report(f"eval {self.count:3d}  max error {error:+.4f}  binding {spec} at {corner}")
-        if self.best is None or error < self.best[0]:
-            self.best = (error, np.array(x, dtype=float), spec, corner)
-        return error
+        score, spec, corner, error = self.score(items)
+        line = f"eval {self.count:3d}  max error {error:+.4f}  binding {spec} at {corner}"
+        if score != error:
+            line = (f"eval {self.count:3d}  max error {error:+.4f}  guard: {spec} at {corner} "
+                    f"{score - GUARD:+.4f} past its allowance")
+        self.report(line)
+        if self.best is None or score < self.best[0]:
+            self.best = (score, np.array(x, dtype=float), spec, corner)
+        self.seen[key] = score
+        return score
 
     def solve(self, start, step=0.15):
         """Search from a start point in the unit box; returns the best point seen."""
         start = np.clip(np.asarray(start, dtype=float), 0.0, 1.0)
+        self.objective(start)  # the first evaluation, which sets the guard's allowances
         simplex = [start]
         for index in range(start.size):
             point = start.copy()

@@ -42,7 +42,7 @@ def test_a_failed_evaluation_is_reported_as_binding():
     assert error == errors.FAILED
     assert (spec, corner) == ("settle", "ff_hot")
     assert all("settle at ff_hot" in line for line in lines)
-    assert search.count == 5
+    assert 2 <= search.count <= 5  # a point seen before is not evaluated again
 
 
 def test_evaluations_are_bounded():
@@ -51,3 +51,41 @@ def test_evaluations_are_bounded():
     search = Search(cone, max_evaluations=12, report=lambda line: None)
     search.solve([0.9, 0.1])
     assert search.count == 12
+
+
+def trade(x):
+    """Noise falls with a while memory, met at the start, rises past its target beyond a = 0.5."""
+    a = x[0]
+    return [("noise", "tt/fast", 0.6 - 0.4 * a), ("memory", "tt/fast", a - 0.5), ("gain", "tt/fast", 0.1 - 0.01 * a)]
+
+
+def test_without_the_guard_minimax_lets_a_met_row_miss():
+    search = Search(trade, max_evaluations=80, report=lambda line: None)
+    error, point, spec, corner = search.solve([0.1])
+    # the envelope's minimum sits where noise and memory meet, a = 0.786, memory +0.286
+    assert point[0] == pytest.approx(1.1 / 1.4, abs=0.02)
+
+
+def test_the_guard_keeps_met_rows_met_and_missed_rows_no_worse():
+    lines = []
+    search = Search(trade, max_evaluations=80, report=lines.append, guard=True)
+    error, point, spec, corner = search.solve([0.1])
+    assert point[0] == pytest.approx(0.5, abs=0.02)
+    assert error == pytest.approx(0.4, abs=0.01)
+    assert (spec, corner) == ("noise", "tt/fast")
+    assert search.allowance[("memory", "tt/fast")] == 0.0
+    assert search.allowance[("gain", "tt/fast")] == pytest.approx(0.099)
+    assert any("guard: memory at tt/fast" in line for line in lines)
+
+
+def test_the_guard_ranks_a_point_past_an_allowance_below_every_point_within():
+    search = Search(trade, guard=True, report=lambda line: None)
+    search.score(trade([0.1]))
+    assert search.score(trade([0.6]))[0] > search.score(trade([0.0]))[0]
+    assert search.score(trade([0.6]))[0] < errors.FAILED
+
+
+def test_a_point_seen_before_is_not_evaluated_again():
+    search = Search(cone, max_evaluations=3, report=lambda line: None)
+    assert search.objective([0.5, 0.5]) == search.objective([0.5, 0.5])
+    assert search.count == 1
