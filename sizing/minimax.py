@@ -15,10 +15,11 @@ class Search:
     """x* = argmin max e_i(x) by Nelder-Mead, with a bounded count of evaluations.
 
     With `guard`, the errors at the start point set an allowance for every
-    specification and corner: max(0, e_i(start)). A point where any error
-    passes its allowance scores GUARD + the largest excess, so while a row
-    that the sizes can't bring to target binds, the search may not buy its
-    gain by letting a met row miss or a missed one miss by more.
+    specification and corner but the one that binds there: max(0, e_i(start)).
+    A point where any error passes its allowance scores GUARD + the largest
+    excess, so while a row that the sizes can't bring to target binds, the
+    search may not buy its gain by letting a met row miss or a missed one
+    miss by more.
     """
 
     def __init__(self, evaluate, max_evaluations=300, report=print, guard=False):
@@ -39,9 +40,12 @@ class Search:
         if not self.guard or error >= errors.FAILED:
             return error, spec, corner, error
         if self.allowance is None:
-            self.allowance = {(name, where): max(0.0, errors.clean(value)) for name, where, value in items}
-        excess = [(errors.clean(value) - self.allowance.get((name, where), 0.0), name, where)
-                  for name, where, value in items]
+            self.allowance = {(name, where): max(0.0, errors.clean(value))
+                              for name, where, value in items if name != spec}
+        excess = [(errors.clean(value) - self.allowance[(name, where)], name, where)
+                  for name, where, value in items if (name, where) in self.allowance]
+        if not excess:
+            return error, spec, corner, error
         over, name, where = max(excess)
         if over > 0:
             return GUARD + over, name, where, error

@@ -75,6 +75,7 @@ def test_the_guard_keeps_met_rows_met_and_missed_rows_no_worse():
     assert (spec, corner) == ("noise", "tt/fast")
     assert search.allowance[("memory", "tt/fast")] == 0.0
     assert search.allowance[("gain", "tt/fast")] == pytest.approx(0.099)
+    assert ("noise", "tt/fast") not in search.allowance
     assert any("guard: memory at tt/fast" in line for line in lines)
 
 
@@ -83,6 +84,18 @@ def test_the_guard_ranks_a_point_past_an_allowance_below_every_point_within():
     search.score(trade([0.1]))
     assert search.score(trade([0.6]))[0] > search.score(trade([0.0]))[0]
     assert search.score(trade([0.6]))[0] < errors.FAILED
+
+
+def test_the_binding_row_may_rise_at_one_corner_while_its_worst_falls():
+    def corners(x):
+        a = x[0]
+        return [("noise", "ff/fast", 0.6 - 0.4 * a), ("noise", "tt/fast", 0.3 + 0.2 * a)]
+
+    search = Search(corners, guard=True, report=lambda line: None)
+    start = search.score(corners([0.0]))
+    later = search.score(corners([0.5]))
+    assert later[0] < start[0]
+    assert later[3] == pytest.approx(0.4)
 
 
 def test_a_point_seen_before_is_not_evaluated_again():
