@@ -4,15 +4,27 @@ PYTHON ?= python3
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup build test signoff check tt size corners-log datasheet layout layout-png clean crossings
+.PHONY: setup build test signoff check tt size corners-log datasheet layout layout-png clean crossings linearity
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-build: benches/function.sp layout
+build: benches/function.sp benches/mode.sp layout build/ctrl/ibahold_ctrl.spice
 
 benches/function.sp: benches/function_stimulus.py
 	$(PYTHON) benches/function_stimulus.py
+
+benches/mode.sp: benches/mode_stimulus.py
+	$(PYTHON) benches/mode_stimulus.py
+
+# The control netlist comes from the flow's own synthesis step, so the transistors run the logic that the flow places.
+CTRL_SYNTH := build/ctrl/synth
+build/ctrl/ibahold_ctrl.spice: rtl/ibahold_ctrl.sv tools/ctrl_spice.py benches/ctrl/flow/config.mk benches/ctrl/flow/constraint.sdc
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
+	rm -rf $(CTRL_SYNTH) && mkdir -p $(CTRL_SYNTH)
+	MAKEFLAGS= $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/benches/ctrl/flow/config.mk WORK_HOME=$(CURDIR)/$(CTRL_SYNTH) synth \
+		> $(CTRL_SYNTH)/synth.log 2>&1 || { tail -n 30 $(CTRL_SYNTH)/synth.log; exit 1; }
+	$(PYTHON) tools/ctrl_spice.py $(CTRL_SYNTH)/results/sky130hd/ibahold_ctrl/base/1_2_yosys.v -o $@
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -46,6 +58,11 @@ layout-png: layout
 
 crossings: build
 	$(PYTHON) tools/crossings.py --jobs 4
+
+# long model records at tt, from the parameters that the model's command benches write
+linearity: build
+	signoff sim signoff/ibahold.toml model_fast model_slow --corner tt --out build/linearity -j 2
+	$(PYTHON) -m model.linearity build/linearity
 
 clean:
 	rm -rf build

@@ -23,7 +23,7 @@ vp2b p2b 0 {vdd}
 * blocks as in the top level, probe between the OTA and vout
 xsample vin vb p1 p1b vdd 0 bootswitch
 xflip vout vb p2 p2b vdd 0 bootswitch
-xsampler vb x vout vcm vcmf p1e p1eb vdd 0 sampler
+xsampler vb x vout vcm vcmf p1e p1eb vdd vdd 0 sampler
 xota vcmf x oa ibias speed vdd 0 ota
 xbias ibias speed vdd 0 bias
 vprobe vout step dc 0 ac 0

@@ -24,7 +24,7 @@ vp2b p2b 0 {vdd}
 * vdiff is an offset in series with the OTA's input, which gives 1 + Cp/Cs in hold.
 xsample vin vb p1 p1b vdd 0 bootswitch
 xflip vout vb p2 p2b vdd 0 bootswitch
-xsampler vb x vout vcm vcmf p1e p1eb vdd 0 sampler
+xsampler vb x vout vcm vcmf p1e p1eb vdd vdd 0 sampler
 vdiff vcmf inp dc 0 ac 0
 xota inp x vout ibias speed vdd 0 ota
 xbias ibias speed vdd 0 bias

@@ -17,7 +17,11 @@ cload vout 0 1p
 * threshold reference, half the supply
 vhalf half 0 {vdd/2}
 
-xdut vdd 0 vin vcm clk speed vout ibahold
+* The control logic is held in reset, since the phases don't depend on the mode.
+rrst rst_n 0 1k
+cready ready 0 5f
+
+xdut vdd 0 vin vcm clk speed vout rst_n ready ibahold
 
 .include spice/ibahold.spice
 

@@ -6,27 +6,27 @@
 * supply and pins
 vsupply vsupply 0 {vdd}
 rsupply vsupply vdd 1
-vvin vins 0 pwl(0 0.4 {0.75*period} 0.4 {0.75*period+1n} 1.2 {1.5*period+1000n} 1.2 {1.5*period+1001n} 0.4)
+vvin vins 0 pwl(0 0.4 {0.75*period} 0.4 {0.75*period+1n} 1.2 {1.5*period+1000n} 1.2 {1.5*period+1001n} 0.4) td={t0}
 rvin vins vin 200
 cvin vin 0 1p
 vvcm vcms 0 0.6
 rvcm vcms vcm 1k
-vclk clks 0 pwl(0 {vdd} {0.5*period} {vdd} {0.5*period+0.5n} 0 {period} 0 {period+0.5n} {vdd}
+vclk clks clkp pwl(0 0 0.5n {vdd} {0.5*period} {vdd} {0.5*period+0.5n} 0 {period} 0 {period+0.5n} {vdd}
 + {1.5*period} {vdd} {1.5*period+0.5n} 0 {1.5*period+2050n} 0 {1.5*period+2050.5n} {vdd}
-+ {2*period+2050n} {vdd} {2*period+2050.5n} 0)
++ {2*period+2050n} {vdd} {2*period+2050.5n} 0) td={t0}
 rclk clks clk 100
 vspeed speeds 0 {fast*vdd}
 rspeed speeds speed 1k
 cload vout 0 1p
 
-xdut vdd 0 vin vcm clk speed vout ibahold
+xdut vdd 0 vin vcm clk speed vout rst_n ready ibahold
 
 .options reltol=1e-5 abstol=1e-14 vntol=1e-7 method=gear
-.csparam stop={2*period+4110n}
+.csparam stop={t0+2*period+4110n}
 .csparam step={step}
 
 .control
-save v(vout) v(clk) v(vdd)
+save v(vout) v(clk) v(vdd) v(ready)
 let tstep = step / 5
 tran $&tstep $&stop 0 $&step
 set wr_singlescale
@@ -34,5 +34,6 @@ set wr_vecnames
 let vout = v(vout)
 let clk = v(clk)
 let vdd = v(vdd)
-wrdata settle.dat vout clk vdd
+let ready = v(ready)
+wrdata settle.dat vout clk vdd ready
 .endc

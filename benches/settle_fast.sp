@@ -2,5 +2,6 @@ Settling at 5 MS/s after a full-scale step
 
 .param fast=1 period=200n step=0.5n
 .include spice/ibahold.spice
+.include benches/prologue.sp
 .include benches/settle.body.sp
 .end

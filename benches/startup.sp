@@ -6,27 +6,38 @@ rsupply vsupply vdd 1
 vvin vins 0 0.8
 rvin vins vin 200
 cvin vin 0 1p
-vvcm vcms 0 0.6
+
+* vcm comes from a divider on the same supply
+vvcm vcms 0 pwl(0 0 10u 0.6)
 rvcm vcms vcm 1k
 rspeed vdd speed 1k
-
-* clock tied high so that the loop tracks
-rclk vdd clk 100
 cload vout 0 1p
+cready ready 0 5f
 
-xdut vdd 0 vin vcm clk speed vout ibahold
+* clock and reset from a driver on the same supply
+* rst_n is released at the end of the ramp, as a power-on reset would.
+vunit unit 0 pulse(0 1 0 0.5n 0.5n 99.5n 200n)
+bclk clks 0 v = v(unit) * v(vsupply)
+rclk clks clk 100
+vrunit runit 0 pwl(0 0 10u 0 10.001u 1)
+brst rsts 0 v = v(runit) * v(vsupply)
+rrst rsts rst_n 1k
+
+xdut vdd 0 vin vcm clk speed vout rst_n ready ibahold
 
 .include spice/ibahold.spice
 
-* The clock stands still, so the supply current is the OTA and bias current alone.
 .options reltol=1e-4 method=gear
 .control
-save i(vsupply) v(xdut.vcmf)
-tran 5n 40u 0 20n uic
+save i(vsupply) v(xdut.vcmf) v(clk) v(ready) v(vdd)
+tran 1n 30u 0 2n uic
 set wr_singlescale
 set wr_vecnames
 let idd = -i(vsupply)
 let vcmf = v(xdut.vcmf)
-wrdata startup.dat idd vcmf
+let clk = v(clk)
+let ready = v(ready)
+let vdd = v(vdd)
+wrdata startup.dat idd vcmf clk ready vdd
 .endc
 .end

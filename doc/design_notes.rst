@@ -168,3 +168,24 @@ Slew at the crossings with resistors and capacitors high
 The crossing run on commit e888ea5 met every row that binds at its conditions, but ``settle_fast`` at the ff process with resistors and capacitors high, 1.62 V and 105 C read 0.4965 mV against 0.5 mV, and ``droop`` read 0.28 to 0.51 mV at 1.62 V and 105 C with high resistors and capacitors at tt, ff and fs. ``droop`` binds only at ff_hot, and at these crossings it measures the end of the same slew-limited settling. Cc was cut in the extracted netlists of those runs: 55.4 um sides gave 0.402 mV at the ff crossing and 0.360 mV at the fs one, 53 um 0.238 and 0.254 mV, and 50 um 0.101 and 0.124 mV. Each step costs noise, as the first stage's share grows with kT/Cc. With the layout redrawn, a full ``signoff run`` gave a noise estimate at ff_hot, fast mode, of 170.2 uV with 58 um, 177.5 uV with 53 um and 182.9 uV with 50 um, and a fast track margin at ff_hot of 65.1, 60.3 and 57.0 degrees. Cc is now 53 um (5.7 pF), by hand after the sizing run, which keeps twice the margin at the worst crossing for 4 percent more noise.
 
 The crossing run on commit 41711f1 (``python3 tools/crossings.py --jobs 6 --commit HEAD``) met every row in all 360 cases. Its worst figures are 0.241 mV of ``settle_fast`` and 0.072 mV of ``memory`` at the fs process with high resistors and capacitors, 1.62 V and 105 C, and 57.3 degrees of fast track margin at the ss process with low resistors and capacitors, 1.62 V and 105 C.
+
+Control logic in the whole circuit
+----------------------------------
+
+The control logic (``rtl/ibahold_ctrl.sv``) now drives the bias and the OTA's ``fast`` input, and its gate-level netlist from the flow's synthesis step runs as sky130_fd_sc_hd transistors in every whole-circuit testbench. Its mode register resets to slow mode, and ``ready`` stays low for 32 samples after reset. Each transient testbench therefore starts with a prologue (``benches/prologue.sp``): ``rst_n`` is released in the first hold, 37 samples run at 5 MS/s, and the measured record starts at 7.4 us, where ``ready`` has been high for two samples. The post scripts judge only holds in which ``ready`` is high, and the settling post script refuses a record in which ``ready`` is low during a judged hold.
+
+A slow to fast change cannot be marked by ``ready`` at once, because ``speed`` passes a two-flop synchronizer. ``ready`` falls at the second rising edge after ``speed`` rises, and the mode register takes it at the third. If the clock were raised to 5 MS/s together with ``speed``, the samples in between would be taken at 5 MS/s in slow mode with ``ready`` high. Taking ``ready`` from the first synchronizer flop would close that gap but lets ``ready`` and the mode register resolve a metastable sample differently. The datasheet therefore asks you to keep the slow clock for three samples after raising ``speed``. The ``function`` and ``mode`` testbenches follow that rule. A change to slow mode has no such window, since a fast-mode sample taken at 1 MS/s only settles sooner.
+
+``ready`` is decoded from registers without a flop of its own, because a registered copy would be one sample late for the pending-change term. The flow's transistor check of the gate-level netlist (scratch decks at tt and at ss, 1.62 V and -40 C) showed no glitch on ``ready`` at the edge where the mode register and the count change together (at most 6.1 mV).
+
+Filter bypass while the IP is not ready
+---------------------------------------
+
+When vcm rises with vdd, the 200 kohm, 20 pF filter left vcmf 45 to 77 mV low when the first sample would be released. A minimum-size NMOS now shorts the filter resistor while ``ready`` is low, with an inverter in the sampling network. Its charge, about 0.2 fC onto 20 pF, moves vcmf by 0.01 mV when ``ready`` rises. The ``startup`` testbench ramps vcm with vdd, runs the clock from the same supply and releases ``rst_n`` at the end of the ramp. At tt it gives vcmf within 0.010 mV of its final value when ``ready`` rises, 6.8 us after the ramp, and the supply current averaged over each clock period within 2 percent after 1.2 us (``signoff sim`` of ``startup`` at tt, extracted OTA and switch).
+
+While the bypass is closed, the input pair's kickback onto vcmf decays through the 1 kohm vcm source within tens of nanoseconds instead of 4 us. The held value at 1.2 V in fast mode therefore moves by 0.10 mV when ``ready`` rises (``signoff sim`` of ``mode`` at tt), which is one reason why the testbenches judge only holds released with ``ready`` high.
+
+Mode change
+-----------
+
+The ``mode`` testbench raises ``speed`` 2 ns after the clock falls for a slow-mode hold of a full-scale step, keeps the 1 MS/s clock for three samples and then runs at 5 MS/s. At tt the held error is within 0.5 mV of its steady fast-mode value from the first fast-mode hold on, 3.08 us after ``speed`` rose, and no sample is released with ``ready`` high while it is off by more (``signoff sim`` of ``mode`` at tt). The bias current has settled well before ``ready`` rises, 32 samples later.

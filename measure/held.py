@@ -10,33 +10,78 @@ FAST_SETTLE = 80e-9
 SLOW_SETTLE = 400e-9
 
 
-def held_values(columns, path, skip):
-    """Held value, input and mode of every hold after `skip` seconds."""
+def samples(columns, path, skip):
+    """Held value, input, mode and ready of every hold after `skip` seconds.
+
+    The mode is the control logic's own mode register (column fast), which
+    follows the speed pin three clock edges late.
+    """
     time = column(columns, "time", path)
     vout = column(columns, "vout", path)
     vin = column(columns, "vin", path)
     clock = column(columns, "clk", path)
-    speed = column(columns, "speed", path)
+    mode = column(columns, "fast", path)
+    ready = column(columns, "ready", path)
     threshold = 0.5 * float(np.max(column(columns, "vdd", path)))
     falls = crossings(time, clock, threshold, falling=True)
     rises = crossings(time, clock, threshold, falling=False)
     holds = []
     for edge in falls[falls > skip]:
-        fast = value_at(time, speed, edge) > threshold
+        fast = value_at(time, mode, edge) > threshold
         instant = edge + (FAST_SETTLE if fast else SLOW_SETTLE)
         if np.any((rises > edge) & (rises < instant)):
             raise MeasureError(f"the hold at {edge:.4g} s is shorter than its settling time")
         holds.append(
             {
                 "edge": edge,
+                "instant": instant,
                 "fast": fast,
+                "ready": value_at(time, ready, edge) > threshold,
                 "input": value_at(time, vin, edge),
                 "held": value_at(time, vout, instant),
             }
         )
-    if not holds:
-        raise MeasureError(f"{path}: no holds after {skip:.4g} s")
     return holds
+
+
+def held_values(columns, path, skip):
+    """The holds after `skip` seconds in which ready is high."""
+    holds = [hold for hold in samples(columns, path, skip) if hold["ready"]]
+    if not holds:
+        raise MeasureError(f"{path}: no holds with ready high after {skip:.4g} s")
+    return holds
+
+
+def mode_recovery(holds, change, band, step=0.05, confirm=4):
+    """Recovery from a slow to fast mode change at `change` seconds.
+
+    Each hold's error (held less input) is compared with the steady error of
+    its own mode at its level: the last slow hold with ready high before the
+    change, and the last fast hold of the record. Returns the time from the
+    change to the first fast hold after which every fast hold stays within
+    `band`, and the count of holds with ready high that are off by more.
+    """
+    steady = {}
+    for hold in holds:
+        if (hold["fast"] and hold["edge"] > change) or (not hold["fast"] and hold["ready"] and hold["edge"] < change):
+            steady[(hold["fast"], round(hold["input"] / step))] = hold["held"] - hold["input"]
+
+    def off(hold):
+        key = (hold["fast"], round(hold["input"] / step))
+        if key not in steady:
+            mode = "fast" if hold["fast"] else "slow"
+            raise MeasureError(f"no steady {mode} hold at {hold['input']:.3g} V to compare the hold at {hold['edge']:.4g} s")
+        return abs(hold["held"] - hold["input"] - steady[key]) > band
+
+    fast = [hold for hold in holds if hold["fast"] and hold["edge"] > change]
+    if len(fast) <= confirm:
+        raise MeasureError(f"found {len(fast)} fast holds after the change, expected more than {confirm}")
+    late = [index for index, hold in enumerate(fast) if off(hold)]
+    first = late[-1] + 1 if late else 0
+    if first > len(fast) - confirm:
+        raise MeasureError("the fast-mode error does not stay settled before the record ends")
+    misses = sum(1 for hold in holds if hold["ready"] and off(hold))
+    return fast[first]["instant"] - change, misses
 
 
 def memory_spread(holds, step=0.05):
@@ -77,12 +122,13 @@ def track_offset(columns, path, edge, before):
     return value_at(time, difference, instant)
 
 
-def track_memory(path, first=2, second=4):
-    """Difference of X at two falls of p1e (counted from 1) of a record with x, p1e and vdd."""
+def track_memory(path, first=2, second=4, skip=0.0):
+    """Difference of X at two falls of p1e after `skip` seconds (counted from 1) of a record with x, p1e and vdd."""
     _, columns = read_wrdata(path)
     time = column(columns, "time", path)
     threshold = 0.5 * float(np.max(column(columns, "vdd", path)))
     falls = crossings(time, column(columns, "p1e", path), threshold, falling=True)
+    falls = falls[falls > skip]
     if falls.size < max(first, second):
         raise MeasureError(f"{path}: p1e falls {falls.size} times, expected at least {max(first, second)}")
     x = column(columns, "x", path)

@@ -8,9 +8,10 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError
-from measure.held import held_values, memory_spread, track_offset
+from measure.held import held_values, memory_spread, mode_recovery, samples, track_offset
 from measure.loop import loop_margin
-from measure.waveform import average, margin_from_overshoot, settle_time, settle_within, settling_error, undershoot
+from measure.waveform import (average, crossings, margin_from_overshoot, period_averages, settle_time, settle_within,
+                              settling_error, undershoot, value_at)
 from measure.wrdata import column, read_wrdata
 
 
@@ -83,19 +84,27 @@ def transient(folder, name):
 
 
 def settle_error(path, early_ns, late_ns, holds):
-    """Worse settling error in volts of the last holds of a record with vout, clk and vdd."""
+    """Worse settling error in volts of the last holds of a record with vout, clk, vdd and ready."""
     _, columns = read_wrdata(path)
     time = column(columns, "time", path)
+    clock = column(columns, "clk", path)
     threshold = 0.5 * float(np.max(column(columns, "vdd", path)))
-    return settling_error(
+    error = settling_error(
         time,
         column(columns, "vout", path),
-        column(columns, "clk", path),
+        clock,
         threshold,
         early_ns * 1e-9,
         late_ns * 1e-9,
         holds,
     )
+
+    # judge only holds that the IP releases
+    first = crossings(time, clock, threshold, falling=True)[-holds]
+    ready = column(columns, "ready", path)
+    if np.min(ready[time >= first]) < threshold:
+        raise MeasureError(f"{path}: ready is low in a judged hold")
+    return error
 
 
 def supply_current(path, period_ns, periods):
@@ -147,11 +156,35 @@ def post_startup(args):
     path, columns = transient(folder, args.data)
     time = column(columns, "time", path)
     ramp_end = args.ramp_end_us * 1e-6
-    current = column(columns, "idd", path)
-    emit("settle_us", settle_time(time, current, args.tolerance, ramp_end) * 1e6)
+    threshold = 0.5 * float(np.max(column(columns, "vdd", path)))
+
+    # supply current, one average a clock period
+    ends, current = period_averages(time, column(columns, "idd", path), column(columns, "clk", path), threshold)
+    emit("settle_us", settle_time(ends, current, args.tolerance, ramp_end) * 1e6)
+
+    # vcmf when the first sample is released
     vcmf = column(columns, "vcmf", path)
+    rises = crossings(time, column(columns, "ready", path), threshold, falling=False)
+    rises = rises[rises > ramp_end]
+    if rises.size == 0:
+        raise MeasureError(f"{path}: ready never rises after the ramp")
     emit("vcmf_v", vcmf[-1])
     emit("vcmf_settle_us", settle_within(time, vcmf, args.vcmf_band_mv * 1e-3, ramp_end) * 1e6)
+    emit("ready_us", (rises[0] - ramp_end) * 1e6)
+    emit("vcmf_ready_mv", abs(value_at(time, vcmf, rises[0]) - vcmf[-1]) * 1e3)
+
+
+def post_mode(args):
+    folder = run_dir(args)
+    path, columns = transient(folder, args.data)
+    time = column(columns, "time", path)
+    threshold = 0.5 * float(np.max(column(columns, "vdd", path)))
+    changes = crossings(time, column(columns, "speed", path), threshold, falling=False)
+    if changes.size != 1:
+        raise MeasureError(f"{path}: expected one rise of speed, found {changes.size}")
+    settle, misses = mode_recovery(samples(columns, path, args.skip_ns * 1e-9), changes[0], args.band_mv * 1e-3)
+    emit("settle_us", settle * 1e6)
+    emit("ready_misses", misses)
 
 
 def parser():
@@ -188,6 +221,12 @@ def parser():
     supply.add_argument("--periods", type=int, default=10)
     supply.add_argument("--period-ns", type=float, required=True)
     supply.set_defaults(run=post_supply)
+
+    mode = kinds.add_parser("mode", help="recovery from a slow to fast mode change")
+    mode.add_argument("--data", default="mode.dat")
+    mode.add_argument("--skip-ns", type=float, default=0.0)
+    mode.add_argument("--band-mv", type=float, default=0.5)
+    mode.set_defaults(run=post_mode)
 
     startup = kinds.add_parser("startup")
     startup.add_argument("--data", default="startup.dat")

@@ -69,6 +69,16 @@ def average(time, signal, start, stop):
     return float(np.trapezoid(values, grid) / (stop - start))
 
 
+def period_averages(time, signal, clock, threshold):
+    """Average of a signal over each clock period, from one rising edge to the next, at the period's end."""
+    edges = crossings(time, clock, threshold, falling=False)
+    if edges.size < 3:
+        raise MeasureError(f"found {edges.size} rising clock edges, expected at least 3")
+    ends = edges[1:]
+    values = [average(time, signal, first, second) for first, second in zip(edges[:-1], edges[1:])]
+    return ends, np.array(values)
+
+
 def settle_time(time, signal, tolerance, start):
     """Time after `start` from which a signal stays within a share of its final value."""
     final = float(np.asarray(signal, dtype=float)[-1])

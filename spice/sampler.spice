@@ -1,6 +1,6 @@
 * Bottom-plate sampling network
 
-.subckt sampler vb x vout vcm vcmf p1e p1eb vdd vss
+.subckt sampler vb x vout vcm vcmf p1e p1eb ready vdd vss
 
 * sampling capacitor, top plate on x
 xcs1 x vb sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF unit, four make Cs = 2 pF for kT/C
@@ -23,6 +23,14 @@ xcf2 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xcf3 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xcf4 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xcf5 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+
+* filter bypass while ready is low
+* The filter's 4 us time constant would leave vcmf moving when the first sample is released,
+* so the resistor is shorted until then. The switch is minimum size because its charge, put
+* on the filter capacitor when ready rises, then decays with that same 4 us.
+xmbp vcm bypass vcmf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 5 kohm at ss_cold and 1.62 V, 0.1 us with the 20 pF
+xmbpn bypass ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbpp bypass ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * estimated wire loads
 cwx x vss 20f

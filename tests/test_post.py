@@ -17,9 +17,9 @@ def write(path, columns):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def function_record(offset_fast, offset_slow, memory):
+def function_record(offset_fast, offset_slow, memory, lead=()):
     """Held values equal the input plus a mode offset, plus `memory` after a jump from 1.2 V."""
-    plan = [(200e-9, True, level) for level in (0.4, 0.8, 1.2, 0.8)]
+    plan = [(200e-9, True, level) for level in (*lead, 0.4, 0.8, 1.2, 0.8)]
     plan += [(1000e-9, False, level) for level in (0.4, 0.8, 1.2, 0.8)]
     time = np.arange(0, sum(period for period, _, _ in plan) + 1e-9, 0.5e-9)
     clock, vin, vout, speed = (np.zeros_like(time) for _ in range(4))
@@ -34,7 +34,8 @@ def function_record(offset_fast, offset_slow, memory):
         vout[inside & ~track] = held
         vout[track] = level
         start, previous = start + period, level
-    return {"time": time, "vout": vout, "clk": clock, "vdd": np.full_like(time, VDD), "vin": vin, "speed": speed}
+    return {"time": time, "vout": vout, "clk": clock, "vdd": np.full_like(time, VDD), "vin": vin, "fast": speed,
+            "ready": np.full_like(time, VDD)}
 
 
 def test_function_figures(tmp_path, capsys):
@@ -51,10 +52,55 @@ def test_function_figures(tmp_path, capsys):
 
 def test_function_needs_both_modes(tmp_path, capsys):
     record = function_record(0, 0, 0)
-    record["speed"] = np.full_like(record["time"], VDD)
+    record["fast"] = np.full_like(record["time"], VDD)
     write(tmp_path / "function.dat", record)
     assert post.main(["--dir", str(tmp_path), "function"]) == 1
     assert "error" in capsys.readouterr().err
+
+
+def test_function_skips_holds_while_ready_is_low(tmp_path, capsys):
+    record = function_record(2e-3, -5e-3, 0.3e-3, lead=(1.0,))
+    # a leading hold misses by 50 mV while ready is still low
+    first = (record["time"] > 100e-9) & (record["time"] < 200e-9)
+    record["vout"][first] += 50e-3
+    record["ready"][record["time"] < 150e-9] = 0.0
+    write(tmp_path / "function.dat", record)
+    assert post.main(["--dir", str(tmp_path), "function"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["error_fast_mv"]) == pytest.approx(2.3, abs=1e-6)
+
+    record["ready"][:] = VDD
+    write(tmp_path / "function.dat", record)
+    assert post.main(["--dir", str(tmp_path), "function"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["error_fast_mv"]) == pytest.approx(52.0, abs=1e-6)
+
+
+def settle_record(ready_low_from=None):
+    """Two 2 us holds; the output settles by 0.3 mV between 80 ns and 2 us into each."""
+    time = np.arange(0, 4400e-9, 1e-9)
+    clock = np.where((time < 100e-9) | ((time > 2200e-9) & (time < 2300e-9)), VDD, 0.0)
+    vout = np.full_like(time, 0.8)
+    for fall in (100e-9, 2300e-9):
+        inside = (time > fall) & (time < fall + 2100e-9)
+        vout[inside] += 0.3e-3 * np.exp(-(time[inside] - fall) / 600e-9) / np.exp(-80e-9 / 600e-9)
+    ready = np.full_like(time, VDD)
+    if ready_low_from is not None:
+        ready[time > ready_low_from] = 0.0
+    return {"time": time, "vout": vout, "clk": clock, "vdd": np.full_like(time, VDD), "ready": ready}
+
+
+def test_settle_error_of_a_known_decay(tmp_path, capsys):
+    write(tmp_path / "settle.dat", settle_record())
+    assert post.main(["--dir", str(tmp_path), "settle", "--early-ns", "80", "--late-ns", "2000"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["error_mv"]) == pytest.approx(0.3 * (1 - math.exp(-1920 / 600)), rel=1e-3)
+
+
+def test_settle_refuses_a_hold_with_ready_low(tmp_path, capsys):
+    write(tmp_path / "settle.dat", settle_record(ready_low_from=3000e-9))
+    assert post.main(["--dir", str(tmp_path), "settle", "--early-ns", "80", "--late-ns", "2000"]) == 1
+    assert "ready is low" in capsys.readouterr().err
 
 
 def loop_files(folder, tag, dc_gain, poles, gate=1.8):
@@ -121,7 +167,7 @@ def offset_record(held_offset, ota_offset):
     x = np.where(time < 200e-9, 0.9, 0.6 + ota_offset)
     vout = np.where(clock > 0, 0.6, 0.8 + held_offset)
     return {"time": time, "vout": vout, "clk": clock, "vdd": np.full_like(time, VDD), "vin": np.full_like(time, 0.8),
-            "speed": np.full_like(time, VDD), "p1e": p1e, "x": x, "vcmf": vcmf}
+            "fast": np.full_like(time, VDD), "ready": np.full_like(time, VDD), "p1e": p1e, "x": x, "vcmf": vcmf}
 
 
 def test_offset_prints_both_offsets(tmp_path, capsys):
@@ -141,18 +187,37 @@ def test_offset_needs_the_track_nodes(tmp_path, capsys):
 
 
 def startup_record(vcmf_tau):
-    time = np.linspace(0, 40e-6, 8001)
-    idd = 450e-6 * np.clip(time / 9e-6, 0, 1) ** 4
+    """Supply current that steps to the fast mode at 10.6 us and settles with 0.5 us, plus a
+    switching spike each clock period; vcmf charges with vcmf_tau and ready rises at 17 us."""
+    time = np.arange(0, 30e-6, 2e-9)
+    phase = time % 200e-9
+    clock = np.where(phase < 100e-9, VDD, 0.0)
+    after = np.clip(time - 10.6e-6, 0, None)
+    idd = np.where(time < 10.6e-6, 90e-6, 450e-6 * (1 - 0.8 * np.exp(-after / 0.5e-6)))
+    idd = idd + np.where(phase < 10e-9, 200e-6, 0.0)
     vcmf = 0.6 * (1 - np.exp(-time / vcmf_tau))
-    return {"time": time, "idd": idd, "vcmf": vcmf}
+    ready = np.where(time > 17e-6, VDD, 0.0)
+    return {"time": time, "idd": idd, "vcmf": vcmf, "clk": clock, "ready": ready, "vdd": np.full_like(time, VDD)}
 
 
 def test_startup_watches_current_and_common_mode(tmp_path, capsys):
     write(tmp_path / "startup.dat", startup_record(3e-6))
     assert post.main(["--dir", str(tmp_path), "startup", "--ramp-end-us", "10"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["settle_us"]) == 0
-    assert float(printed["vcmf_settle_us"]) == pytest.approx(3 * math.log(600) - 10, abs=0.02)
+    # 2 % of the 460 uA average is reached 0.5 us ln(39.1) after the step, read at period ends
+    assert float(printed["settle_us"]) == pytest.approx(0.6 + 0.5 * math.log(360 / 9.2), abs=0.21)
+    # within 1 mV of the value at 30 us
+    assert float(printed["vcmf_settle_us"]) == pytest.approx(-3 * math.log(1 / 600 + math.exp(-10)) - 10, abs=0.02)
+    assert float(printed["ready_us"]) == pytest.approx(7.0, abs=0.01)
+    assert float(printed["vcmf_ready_mv"]) == pytest.approx(600 * (math.exp(-17 / 3) - math.exp(-30 / 3)), rel=0.01)
+
+
+def test_startup_needs_ready_to_rise(tmp_path, capsys):
+    record = startup_record(3e-6)
+    record["ready"][:] = 0.0
+    write(tmp_path / "startup.dat", record)
+    assert post.main(["--dir", str(tmp_path), "startup", "--ramp-end-us", "10"]) == 1
+    assert "ready never rises" in capsys.readouterr().err
 
 
 def test_startup_refuses_a_common_mode_still_moving(tmp_path, capsys):

@@ -137,7 +137,7 @@ def loop_plot(folder, target):
 
 def held_plot(folder, target):
     _, columns = wrdata.read_wrdata(folder / "function.dat")
-    holds = held.held_values(columns, folder / "function.dat", 400e-9)
+    holds = held.held_values(columns, folder / "function.dat", 7.4e-6)
     figure, axes = plt.subplots(figsize=(6, 3.5))
     for fast, label in ((True, "5 MS/s"), (False, "1 MS/s")):
         inputs = [hold["input"] for hold in holds if hold["fast"] == fast]
