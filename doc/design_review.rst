@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by hand calculation against the requirements and the kit's model parameters. Each finding below has a failing case, and the plan was changed for each one. The last column names the bench, project row or test that now covers the case, or the pending entry that will once the part exists.
 
-Cases 11 and 12 come from a second reading of the plan, made the same way.
+Cases 11 and 12 come from a second reading of the plan, made the same way. Cases 20 to 23 come from working the control logic's sequences through the whole circuit when it was added.
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +113,7 @@ The first cut on transistors was reviewed with the project's testbenches run on 
      - The search ran at tt only, and the lvt mirror and the 8 um auto-zero switch were set by hand after it.
      - medium
      - The tool runs the five corners in both modes, with the mirror as a fixed input and the auto-zero width as a variable.
-     - ``sizing/corners.log`` (one evaluation of the present sizes). The 300-evaluation search is pending.
+     - ``sizing/size.log``, a search of 150 evaluations over the five corners and both modes, whose sizes are used apart from two set back by hand for fs_hot.
    * - 16
      - The loop testbenches' 100 Mohm gate holders let ``loop_slow`` find an operating point with the sampling switch off at fs, 1.62 V and 105 C.
      - medium
@@ -134,3 +134,23 @@ The first cut on transistors was reviewed with the project's testbenches run on 
      - low
      - A ``measure`` package, one deck body a bench family, sizes passed in an included file, and the start-up deck including the top level.
      - ``test_benches_take_their_measurements_from_the_measure_package`` and the tool's tests.
+   * - 20
+     - ``speed`` raised together with a change of the clock to 5 MS/s. ``speed`` needs two rising edges through the synchronizer, so ready stays high for a sample taken at 5 MS/s in slow mode, whose error is several millivolts.
+     - high
+     - The datasheet asks for the slow clock for three samples after ``speed`` rises. Taking ``ready`` from the first synchronizer flop was rejected, because a metastable sample could then reach ``ready`` and the mode register differently.
+     - The ``mode`` testbench with the project rows ``mode`` and ``mode_ready``, and the clock-rate sequences of ``ctrl_bench``.
+   * - 21
+     - ``ready`` is decoded from the count and the mode register without a flop of its own. At the edge where the mode register and the count change together it could glitch high.
+     - low
+     - None, because a registered ``ready`` would be a sample late for the pending-change term. The transistor check of the gate-level netlist at tt and at ss, 1.62 V and -40 C showed at most 6.1 mV on ``ready`` at that edge.
+     - ``ctrl_bench`` (checks 1 ns after every edge) and the whole-circuit testbenches, which run the gate-level netlist as transistors.
+   * - 22
+     - The reset is released asynchronously, so near a clock edge the count can leave reset one edge late.
+     - low
+     - None. The only effect is that ``ready`` rises one sample later, and the mode register stays in slow mode either way. The flow's constraints drop the removal check on ``rst_n`` for this reason.
+     - ``ctrl_reset`` and the reset-in-a-count sequences of ``ctrl_bench``.
+   * - 23
+     - The switch that bypasses the vcm filter puts its channel charge on the 20 pF filter capacitor when ``ready`` rises, and that step decays with the filter's 4 us.
+     - medium
+     - A minimum-size switch, about 0.2 fC or 0.01 mV.
+     - ``startup`` with the project row ``vcmf_ready``, and the held values of ``mode`` before and after ``ready`` rises.

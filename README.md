@@ -11,12 +11,14 @@ ibahold is a bootstrapped track-and-hold on SKY130 for the shared 10-bit readout
                                      X ------[auto-zero, p1e]------+---- vout (1 pF ADC load)
                                      |      +-----+                |
                                      +------|- ota|----------------+
- vcm --[200k]--+-- vcmf ------------------- |+    |<-- ibias -- bias <-- speed
-              === 20 pF                     +-----+
- clk --> phases --> p1/p1b (xsample), p1e/p1eb (auto-zero), p2/p2b (xflip)
+ vcm --[200k]--+-- vcmf ------------------- |+    |<-- ibias -- bias <-- fast <-- ctrl <-- speed
+              === 20 pF                     +-----+                               |
+ clk --> phases --> p1/p1b (xsample), p1e/p1eb (auto-zero), p2/p2b (xflip)        +--> ready
 ```
 
 In track (clk high) the OTA is closed in unity gain through the auto-zero switch, so Cs stores the input less the OTA's offset. At the falling clk edge p1e opens first and releases X, then p1 opens the sampling switch, and p2 flips the bottom plate of Cs onto the output. The held output is the input, with the offset cancelled and a pedestal that does not depend on the signal.
+
+The control logic (`rtl/ibahold_ctrl.sv`) synchronizes `speed`, updates the mode at the start of a track phase and holds `ready` low for 32 samples after reset or a mode change. While `ready` is low, the resistor of the vcm filter is bypassed, so vcmf has settled when the first sample is released. Its gate-level netlist from the flow's synthesis step runs as sky130_fd_sc_hd transistors in every whole-circuit testbench.
 
 ## Quick start
 
@@ -35,6 +37,8 @@ The first line installs the Python packages and runs the whole circuit at the ty
 | ngspice 45 | Every simulation, one thread per run |
 | Magic 8.3, netgen 1.5 | `make layout` draws the OTA and the boosted switch; `signoff` runs DRC, LVS and extraction with them |
 | KLayout 0.30 (its Python module under `$PYTHON_EXE`) | `make layout-png` draws the layout pictures |
+| Verilator 5, Icarus Verilog 13 | The control logic's self-checking testbench (`ctrl_bench`) and reset test (`ctrl_reset`) |
+| OpenROAD flow scripts (`$FLOW_HOME`), Yosys | Synthesis of the control logic for its transistor netlist (`make build`) and the routed flow (`ctrl_flow`) at the slow and fast corners |
 | SKY130 PDK under `$PDK_ROOT` | Device models (`libs.tech/combined`) |
 | Python 3.11 with NumPy, SciPy, pytest, Matplotlib, docutils | Sizing tool, bench measurements, tests, datasheet plots (`requirements.txt`) |
 
@@ -77,8 +81,12 @@ All figures come from the `signoff run signoff/ibahold.toml` of one `.ci/run` on
 | vin | input | 0.4 to 1.2 V, driven through 200 ohm and 1 pF |
 | vcm | input | 0.6 V common mode, filtered on chip |
 | clk | input | High is track; the falling edge starts the hold |
-| speed | input | High selects 5 MS/s, low 1 MS/s |
+| speed | input | High selects 5 MS/s, low 1 MS/s; asynchronous, taken at the third rising clk edge |
+| rst_n | input | Asynchronous reset, active low; the IP starts in the 1 MS/s mode |
+| ready | output | High when the held value may be used; low for 32 samples after reset or a mode change |
 | vout | output | Held value into the 1 pF ADC sampling capacitor |
+
+After raising `speed`, keep the 1 MS/s clock for three more samples before you change to 5 MS/s, because the mode register takes `speed` only at the third rising edge. A change to the slow mode may change the clock at once.
 
 ## Repository
 
@@ -86,23 +94,27 @@ All figures come from the `signoff run signoff/ibahold.toml` of one `.ci/run` on
 |---|---|
 | `spice/` | One hand-written subcircuit a block: `bootswitch`, `sampler`, `ota`, `bias`, `phases`, and the top level `ibahold` |
 | `layout/` | `core.tcl`, the Magic script that draws the OTA and the boosted switch into `build/layout/` |
-| `benches/` | ngspice testbenches run by `signoff`. A fast and a slow deck share one `.body.sp`. `function.sp` is written by `function_stimulus.py` |
+| `rtl/` | The control logic `ibahold_ctrl.sv` |
+| `model/` | The behavioural model and its command testbenches `model_fast` and `model_slow` (`python3 -m model.bench`) |
+| `benches/` | ngspice testbenches run by `signoff`. A fast and a slow deck share one `.body.sp`. `function.sp` and `mode.sp` are written by their `_stimulus.py` scripts, and every transient deck starts with the reset prologue `prologue.sp`. `ctrl/` holds the logic's testbenches and its flow script |
 | `measure/` | The testbenches' measurements (`python3 -m measure.post`) and the output noise estimate (`python3 -m measure.noise`), which the sizing tool also imports |
 | `sizing/` | The minimax sizing tool and its own small testbench bodies |
 | `tests/` | pytest tests, with their inputs, the planted faults among them, in `tests/cases/` |
 | `signoff/` | The sign-off configurations (`ibahold.toml`, `ota.toml`, `bootswitch.toml`), the locked limits and the pending list |
-| `tools/` | `datasheet.py`, `crossings.py` (the crossing table) and `layout_png.py` |
+| `tools/` | `datasheet.py`, `crossings.py` (the crossing table), `layout_png.py` and `ctrl_spice.py` (the logic's transistor netlist) |
 | `doc/` | Datasheet (generated from `datasheet.rst.in`), design review, design notes, the crossing table and the layout pictures |
 
 ## Sizing
 
 `make size` runs the sizing tool (`python3 -m sizing`) over the five corners in both modes, the ten runs of one evaluation in parallel with one ngspice thread each. For every corner and mode it runs the loop testbenches, the settling and track-memory transients, the noise estimate at 105 C and, once a corner, an on-resistance check of the boosted switch, all from the same testbench bodies as sign-off. Each figure is turned into a normalized error (for example `1 - A/Amin` or `P/Pmax - 1`, and the track margin as a window of 55 to 70 degrees), and Nelder-Mead minimizes the largest error, stopping after at most 300 evaluations. Every evaluation prints the binding error and where it is, and the end of the log gives every error at every corner and mode. The mirror's device type is a fixed input (`--mirror`) and the auto-zero switch width is a variable. The method follows Pérez-Acosta, Rayas-Sánchez and Martínez-Guerrero, "Optimal design of a classical CMOS OTA-Miller using numerical methods and SPICE simulations" (Sections 4.2 and 4.3).
 
-The present sizes come from the first search, which ran at tt only (`sizing/size.log`), with the later hand changes that the netlist comments and `doc/design_notes.rst` name. The five-corner search has not been run, because noise binds every corner and the search would spend the other margins up to it; one evaluation of the present sizes is logged in `sizing/corners.log`, and `signoff/pending` gives the reason.
+The present sizes come from a five-corner search of 150 evaluations (`make size EVALUATIONS=150`, log in `sizing/size.log`). Because noise binds every corner and stays far above its limit, `make size` runs the search with `--guard`: no other error may pass the larger of zero and its value at the start point, so the search can't trade a met row for a little noise. Two sizes were set back by hand for the fs_hot corner, which the search doesn't see (the auto-zero switch and the tail device), as their netlist comments and `doc/design_notes.rst` say. `make corners-log` runs one evaluation of the present sizes into `sizing/corners.log`.
 
-## Noise estimate
+## Behavioural model
 
-The noise rows of the specification come from the behavioural model, which is not built yet. The estimate that it will use is built: `noise_fast` and `noise_slow` run `.noise` on the hold loop (vout with its 1 pF load) and on the track loop (vb less (1 + Cp/Cs) times X), and `measure/noise.py` integrates both, weights the OTA's and the bias's stored low-frequency noise for correlated double sampling and prints the total with the largest contributions by device. It is an estimate, because ngspice has no periodic noise analysis. The project rows `noise_estimate_fast` and `noise_estimate_slow` hold it to 120 uV at 105 C, and both stand unmet in `signoff/pending`.
+`model/` predicts the held value from finite gain, slewing and settling, the boosted switch's on-resistance against the input, the auto-zero switch's charge and the leakage at X, with every parameter taken from a simulation of one block at the same corner. The command testbenches `model_fast` and `model_slow` run those block simulations, predict the nine held values, simulate the whole circuit at the same corner and print the largest difference (`agree_mv`). They also print the output noise estimate (`noise_uv`) and, in fast mode, the SFDR of a long model record near Nyquist (`sfdr_dbc`). `make linearity` uses the model for records too long for CI and writes `doc/linearity.rst`.
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis: `measure/noise.py` integrates the `.noise` output of the hold loop (vout with its 1 pF load) and of the track loop (vb less (1 + Cp/Cs) times X), and weights the OTA's and the bias's stored low-frequency noise for correlated double sampling. It stands above the specification's 120 uV, unmet, in `signoff/pending`.
 
 ## Crossings
 
