@@ -1,0 +1,143 @@
+"""Whole-circuit testbench at nine input levels"""
+
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError
+from measure.held import held_values
+from measure.wrdata import column, read_wrdata
+from model import ModelError
+from model.spice import FINISH, instance, subckt_ports
+
+ROOT = Path(__file__).absolute().parent.parent
+TOP = ROOT / "spice" / "ibahold.spice"
+
+LEVELS = tuple(round(0.4 + 0.1 * step, 2) for step in range(9))
+MODES = {
+    "fast": {"period": 200e-9, "settle": 80e-9, "speed": 1},
+    "slow": {"period": 1000e-9, "settle": 400e-9, "speed": 0},
+}
+EDGE = 0.5e-9
+INPUT_EDGE = 1e-9
+RECORD = "circuit.dat"
+
+# top level and start of the record
+# The pins are connected by name. rst_n is held low through 1 kohm for the first 150 ns with
+# the clock running, and 37 samples at 200 ns, with the input at 0.4 V and speed at its mode's
+# level, pass before the first measured sample, so that the mode register, ready and vcmf
+# have settled.
+TOP_NETS = {"vdd": "vdd", "vss": "0", "vin": "vin", "vcm": "vcm", "clk": "clk", "speed": "speed", "vout": "vout",
+            "rst_n": "rst_n", "ready": "ready"}
+PROLOGUE_SAMPLES = 37
+PROLOGUE_PERIOD = 200e-9
+PROLOGUE_SOURCES = "vrst rsts 0 pwl(0 0 150n 0 151n {vdd})\nrrst rsts rst_n 1k\ncready ready 0 5f\n"
+CONTROL = {"fast": "v(xdut.fast)", "ready": "v(ready)"}
+
+
+def top_ports(path=TOP):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"{path}: {error.strerror}") from error
+    return subckt_ports(text, "ibahold")
+
+
+def stimulus(mode):
+    """Clock and input breakpoints, and the clock falls of the measured holds."""
+    period = MODES[mode]["period"]
+    plan = [(PROLOGUE_PERIOD, 0.4)] * PROLOGUE_SAMPLES
+    if period != PROLOGUE_PERIOD:
+        plan.append((period, 0.4))
+    plan += [(period, level) for level in LEVELS]
+    clock = [(0.0, "{vdd}")]
+    vin = [(0.0, 0.4)]
+    falls = []
+    time, previous = 0.0, 0.4
+    for index, (length, level) in enumerate(plan):
+        if level != previous:
+            vin += [(time - length / 4, previous), (time - length / 4 + INPUT_EDGE, level)]
+            previous = level
+        fall = time + length / 2
+        clock += [(fall, "{vdd}"), (fall + EDGE, "0"), (time + length, "0"), (time + length + EDGE, "{vdd}")]
+        if index >= len(plan) - len(LEVELS):
+            falls.append(fall)
+        time += length
+    return clock, vin, falls, time
+
+
+def pwl(points, per_line=6):
+    pairs = [f"{time * 1e9:.6g}n {value}" for time, value in points]
+    return "\n+ ".join(" ".join(pairs[start:start + per_line]) for start in range(0, len(pairs), per_line))
+
+
+def deck(mode, includes, ports):
+    clock, vin, _, stop = stimulus(mode)
+    speed = "{vdd}" if MODES[mode]["speed"] else "0"
+    dut = instance("xdut", "ibahold", TOP_NETS, ports)
+    control = "".join(f"let {name} = {vector}\n" for name, vector in CONTROL.items())
+    return f"""Held values at nine input levels, {mode} mode
+
+* Written by model/circuit.py for the model's command bench.
+{includes}.include {TOP}
+
+* supply and pins
+vsupply vsupply 0 {{vdd}}
+rsupply vsupply vdd 1
+vvin vins 0 pwl(
++ {pwl(vin)})
+rvin vins vin 200
+cvin vin 0 1p
+vvcm vcms 0 0.6
+rvcm vcms vcm 1k
+vclk clks 0 pwl(
++ {pwl(clock)})
+rclk clks clk 100
+vspeed speeds 0 {speed}
+rspeed speeds speed 1k
+cload vout 0 1p
+{PROLOGUE_SOURCES}
+{dut}
+
+.options reltol=1e-5 abstol=1e-14 vntol=1e-7 method=gear
+.control
+save v(vout) v(clk) v(vdd) v(vin) v(speed) {" ".join(CONTROL.values())}
+tran 0.2n {(stop + 10e-9) * 1e9:.6g}n 0 1n
+set wr_singlescale
+set wr_vecnames
+let vout = v(vout)
+let clk = v(clk)
+let vdd = v(vdd)
+let vin = v(vin)
+let speed = v(speed)
+{control}wrdata {RECORD} vout clk vdd vin speed fast ready
+.endc
+{FINISH}.end
+"""
+
+
+def held(path, mode):
+    """Held value at each of the nine levels, in volts, from a whole-circuit record."""
+    _, _, falls, _ = stimulus(mode)
+    try:
+        _, columns = read_wrdata(path)
+        holds = held_values(columns, path, falls[0] - MODES[mode]["period"] / 4)
+        time, ready = column(columns, "time", path), column(columns, "ready", path)
+        threshold = 0.5 * float(np.max(column(columns, "vdd", path)))
+    except MeasureError as error:
+        raise ModelError(str(error)) from error
+    measured = time >= falls[0]
+    if np.min(ready[measured]) < threshold:
+        raise ModelError(f"{path}: ready is low while the levels are measured")
+    if len(holds) != len(LEVELS):
+        raise ModelError(f"{path}: {len(holds)} measured holds, expected {len(LEVELS)}")
+    values = []
+    for hold, level, fall in zip(holds, LEVELS, falls):
+        if hold["fast"] != (mode == "fast"):
+            raise ModelError(f"{path}: the hold at {hold['edge']:.4g} s is not in {mode} mode")
+        if abs(hold["edge"] - fall) > 2e-9:
+            raise ModelError(f"{path}: a clock fall at {hold['edge']:.4g} s, expected {fall:.4g} s")
+        if abs(hold["input"] - level) > 1e-3:
+            raise ModelError(f"{path}: input {hold['input']:.4f} V at the hold of {level} V")
+        values.append(hold["held"])
+    return values

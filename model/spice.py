@@ -1,0 +1,107 @@
+"""ngspice runs of the model's testbenches"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from model import ModelError
+
+DONE = "model_run_complete"
+FINISH = f".control\necho {DONE}\n.endc\n"
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+# ngspice goes on to the next line after most failures, so its log is searched as well
+FAILURES = re.compile(
+    r"^\s*(error\b|.*\berror:|.*doanalyses|.*simulation\(s\) aborted|.*timestep too small|.*singular matrix"
+    r"|.*no such vector|.*cannot open)",
+    re.IGNORECASE,
+)
+
+
+class Setting:
+    """Files and corner that the sign-off command hands to a command bench."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+        missing = [name for name in names if not environ.get(name)]
+        if missing:
+            raise ModelError(f"environment variables not set: {', '.join(missing)}")
+        self.folder = Path(environ["SIGNOFF_DIR"]).resolve()
+        self.header = Path(environ["SIGNOFF_HEADER"]).resolve()
+        self.netlist = Path(environ["SIGNOFF_NETLIST"]).resolve()
+        self.corner = environ["SIGNOFF_CORNER"]
+        self.process = environ.get("SIGNOFF_PROCESS", "")
+        self.seed = environ.get("SIGNOFF_SEED", "")
+        try:
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
+        except ValueError as error:
+            raise ModelError(f"SIGNOFF_VDD or SIGNOFF_TEMP is not a number: {error}") from error
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise ModelError(f"{path} does not exist")
+        if not self.folder.is_dir():
+            raise ModelError(f"run folder {self.folder} does not exist")
+
+    def includes(self):
+        return f".include {self.header}\n.include {self.netlist}\n"
+
+
+def subckt_ports(text, name):
+    """Port names of one subcircuit in a netlist, continuation lines included."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name.lower():
+            ports = fields[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [port for port in ports if "=" not in port]
+    raise ModelError(f"the netlist has no subcircuit {name}")
+
+
+def instance(label, name, nets, ports):
+    """Instance line that connects each port of a subcircuit by name."""
+    unknown = [port for port in ports if port not in nets]
+    if unknown:
+        raise ModelError(f"no net given for port {', '.join(unknown)} of {name}")
+    return f"{label} {' '.join(nets[port] for port in ports)} {name}"
+
+
+def run(deck, folder, outputs=()):
+    """Run one deck in its own folder; return what ngspice printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+    # clear the records of an earlier run
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
+
+    path = folder / "run.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+    if result.returncode != 0:
+        raise ModelError(f"ngspice exited with {result.returncode} on {path}")
+    failed = [line.strip() for line in output.splitlines() if FAILURES.match(line)]
+    if failed:
+        raise ModelError(f"{path}: {failed[0]}")
+    if DONE not in output.split():
+        raise ModelError(f"{path}: the run stopped before its end")
+    for name in outputs:
+        if not (folder / name).is_file():
+            raise ModelError(f"{path}: no {name} written")
+    return output
