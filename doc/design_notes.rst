@@ -195,6 +195,6 @@ Five-corner sizing run
 
 ``make size EVALUATIONS=150`` ran the minimax search over the five corners in both modes from the sizes above (``sizing/size.log``, tool of commit 782c660 on the circuit before the control logic). Its testbenches are schematic, with the mirror fixed to lvt. Because noise binds every corner and no size brings it near 120 uV, the search runs with a guard. Every error except the binding noise error may not pass the larger of zero and its value at the start point, so the search cannot buy a little noise with a memory or settling miss, as the first tt-only search did. A point that breaks the guard scores above every point that keeps it, and 56 of the 150 evaluations did.
 
-The largest error fell from 0.5633 to 0.5437 (noise at ff_cold, 187.6 to 185.2 uV in the sizing testbenches, 179.4 to 176.2 uV at tt). The best error was 0.5619 after 50 evaluations, 0.5549 after 100 and 0.5437 after 150, so the search was still improving by about 0.006 each 25 evaluations when it stopped. It was stopped at 150 of the allowed 300 evaluations to keep the run at 84 minutes, and at that rate the remaining 150 would not have brought noise below about 175 uV. The best point gave up settling margin at ss_hot (0.020 to 0.165 mV against the 0.35 mV target) and kept every other row met.
+The largest error fell from 0.5633 to 0.5437 (noise at ff_cold, 187.6 to 185.2 uV in the sizing testbenches, 179.4 to 176.2 uV at tt). The best error was 0.5619 after 50 evaluations, 0.5549 after 100 and 0.5437 after 150, so the search was still improving by about 0.006 each 25 evaluations when it stopped. It was stopped at 150 of the allowed 300 evaluations to keep the run at 84 minutes, and at that rate the remaining 150 would not have brought noise below about 175 uV. The best point gave up settling margin at ss_hot (0.020 to 0.165 mV against the 0.35 mV target) and kept every other row of its five corners met.
 
-Two of its sizes were set back by hand, because the search does not see the fs_hot corner that set them. The auto-zero switch went back from 8.32 to 10 um, which track recovery at fs_hot needs (see the entry on settling at the fs crossing, where 8 um left 0.110 mV of memory). The tail device went back from 499 to 444 um, because 480 um already overshot at fs_hot, and because fingers of 60 um or more break the drawn row (DRC of ``signoff/ota.toml`` fails from 60 um, at 55.5 um it passes). Every other size is the search's, and the layout script was redrawn with them. Both analog configurations pass DRC and LVS on the redrawn blocks.
+The best point was first taken with two sizes set back by hand, because the search does not see the fs_hot corner that set them: the auto-zero switch went back from 8.32 to 10 um, and the tail device from 499 to 444 um, since 480 um already overshot at fs_hot and fingers of 60 um or more break the drawn row (DRC of ``signoff/ota.toml`` fails from 60 um, at 55.5 um it passes). The OTA and the switch were redrawn with the other sizes and passed DRC and LVS. ``settle_fast`` at fs_hot and 1.62 V then read 0.636 mV against 0.5 mV (``signoff sim`` of ``settle_fast`` at fs_hot on the redrawn core), against 0.241 mV before. The search's smaller output load device (522.6 against 545.0 um) and larger Cc (54.9 against 53 um) both slow the output slew, which binds at that crossing. The search's sizes were therefore not kept: the circuit and the layout stay at the sizes of the entries above, and ``sizing/size.log`` is the record of the run. A search that is to set the sizes needs fs_hot as a sixth corner, and with the reset prologue and the logic as transistors each evaluation now costs several times more than in this run, so it is listed in ``signoff/pending``.

@@ -113,7 +113,7 @@ The first cut on transistors was reviewed with the project's testbenches run on 
      - The search ran at tt only, and the lvt mirror and the 8 um auto-zero switch were set by hand after it.
      - medium
      - The tool runs the five corners in both modes, with the mirror as a fixed input and the auto-zero width as a variable.
-     - ``sizing/size.log``, a search of 150 evaluations over the five corners and both modes, whose sizes are used apart from two set back by hand for fs_hot.
+     - ``sizing/size.log``, a search of 150 evaluations over the five corners and both modes. Its best point missed ``settle_fast`` at fs_hot and was not taken, so a search with fs_hot is pending.
    * - 16
      - The loop testbenches' 100 Mohm gate holders let ``loop_slow`` find an operating point with the sampling switch off at fs, 1.62 V and 105 C.
      - medium

@@ -5,17 +5,17 @@
 * Input pair
 * The wells are tied to vdd. Tied to the tail, the low lvt threshold at the fs crossing left
 * the pair's drains less than a saturation voltage above the mirror at 105 C and 1.62 V.
-xm1 first inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=255.52 l=0.53 nf=16 ad=37.0504 as=37.0504 pd=260.16 ps=260.16   $ width and length set by the five-corner sizing run
-xm2 mirror inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=255.52 l=0.53 nf=16 ad=37.0504 as=37.0504 pd=260.16 ps=260.16   $ same as xm1
+xm1 first inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=253.6 l=0.52 nf=16 ad=36.772 as=36.772 pd=258.24 ps=258.24   $ width and length set by the sizing tool at tt
+xm2 mirror inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=253.6 l=0.52 nf=16 ad=36.772 as=36.772 pd=258.24 ps=258.24   $ same as xm1
 
 * Mirror load
 * lvt, because the regular device's 0.75 V gate-source drop left the input pair in triode at ff_hot.
-xm3 mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=49.12 l=3 nf=4 ad=7.1224 as=7.1224 pd=50.28 ps=50.28   $ long for flicker noise and ro, width set by the sizing tool, lvt for the pair's headroom
-xm4 first mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=49.12 l=3 nf=4 ad=7.1224 as=7.1224 pd=50.28 ps=50.28   $ same as xm3
+xm3 mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=52.62 l=3 nf=4 ad=7.6299 as=7.6299 pd=53.78 ps=53.78   $ long for flicker noise and ro, width set by the sizing tool, lvt for the pair's headroom
+xm4 first mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=52.62 l=3 nf=4 ad=7.6299 as=7.6299 pd=53.78 ps=53.78   $ same as xm3
 
 * Reference diode and tail
 xm6 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=1 ad=6.96 as=6.96 pd=48.29 ps=48.29   $ 20 uA, low vdsat for the tail
-xm5 tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=444 l=2 nf=8 ad=64.38 as=64.38 pd=446.32 ps=446.32   $ 9.25 times xm6, about 185 uA, set back by hand from the five-corner run's 499 um, which overshoots at fs_hot and has no room in the drawn row
+xm5 tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=444 l=2 nf=8 ad=64.38 as=64.38 pd=446.32 ps=446.32   $ 9.25 times xm6, about 185 uA, raised by hand from 404 um for the slew at the fs crossing
 
 * Bias gate capacitor
 * The drawn M8 couples out onto ibias, which only the reference diode restores. The step at
@@ -24,24 +24,24 @@ xm5 tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=444 l=2 nf=8 ad=64.38 as=64
 xcap vdd ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=360 l=8 nf=8   $ inverted at every corner, as vsg is a threshold plus the tail's overdrive
 
 * Output stage
-xm7 out first vss vss sky130_fd_pr__nfet_01v8 w=158.52 l=1 nf=12 ad=22.9854 as=22.9854 pd=162 ps=162   $ width set by the sizing tool, l=1 for gain
-xm8 out ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=522.61 l=2 nf=11 ad=82.6674 as=82.6674 pd=573.6 ps=573.6   $ 10.9 times xm6, about 218 uA, set by the five-corner sizing run
+xm7 out first vss vss sky130_fd_pr__nfet_01v8 w=166.68 l=1 nf=12 ad=24.1686 as=24.1686 pd=170.16 ps=170.16   $ width set by the sizing tool, l=1 for gain
+xm8 out ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=544.96 l=2 nf=11 ad=79.0192 as=79.0192 pd=548.15 ps=548.15   $ 11.4 times xm6, about 227 uA
 
 * Nulling resistor
 * The kit's res_high_po_0p35 wrapper ignores mult, so the four segments are separate instances.
-xrz1 first mid vss sky130_fd_pr__res_high_po_0p35 l=0.51   $ four in parallel, about 370 ohm
-xrz2 first mid vss sky130_fd_pr__res_high_po_0p35 l=0.51
-xrz3 first mid vss sky130_fd_pr__res_high_po_0p35 l=0.51
-xrz4 first mid vss sky130_fd_pr__res_high_po_0p35 l=0.51
+xrz1 first mid vss sky130_fd_pr__res_high_po_0p35 l=0.52   $ four in parallel, about 370 ohm
+xrz2 first mid vss sky130_fd_pr__res_high_po_0p35 l=0.52
+xrz3 first mid vss sky130_fd_pr__res_high_po_0p35 l=0.52
+xrz4 first mid vss sky130_fd_pr__res_high_po_0p35 l=0.52
 
 * Slow-mode resistor
 * In slow mode gm7 drops fivefold, so about 590 ohm is added in series to keep the zero in the left half plane.
 * The switch is shorted in fast mode and is an lvt device to keep its resistance low at ss_cold.
-xrs1 mid zero vss sky130_fd_pr__res_high_po_0p35 l=0.52   $ two in parallel, 0.52 um, clear of the 0.5 um that fails P+poly.1a
+xrs1 mid zero vss sky130_fd_pr__res_high_po_0p35 l=0.52   $ two in parallel, 0.52 um being the shortest length that passes DRC
 xrs2 mid zero vss sky130_fd_pr__res_high_po_0p35 l=0.52
 xms mid fast zero vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ well below xrz at ss_cold
 
 * Miller capacitor
-xcc out zero sky130_fd_pr__cap_mim_m3_1 w=54.8575 l=54.8575   $ about 6 pF, set by the five-corner sizing run; bottom plate on the quiet zero node
+xcc out zero sky130_fd_pr__cap_mim_m3_1 w=53 l=53   $ 5.7 pF, cut by hand from 6.8 pF for the slew at the crossings with resistors and capacitors high; bottom plate on the quiet zero node
 
 .ends ota

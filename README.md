@@ -108,7 +108,7 @@ After raising `speed`, keep the 1 MS/s clock for three more samples before you c
 
 `make size` runs the sizing tool (`python3 -m sizing`) over the five corners in both modes, the ten runs of one evaluation in parallel with one ngspice thread each. For every corner and mode it runs the loop testbenches, the settling and track-memory transients, the noise estimate at 105 C and, once a corner, an on-resistance check of the boosted switch, all from the same testbench bodies as sign-off. Each figure is turned into a normalized error (for example `1 - A/Amin` or `P/Pmax - 1`, and the track margin as a window of 55 to 70 degrees), and Nelder-Mead minimizes the largest error, stopping after at most 300 evaluations. Every evaluation prints the binding error and where it is, and the end of the log gives every error at every corner and mode. The mirror's device type is a fixed input (`--mirror`) and the auto-zero switch width is a variable. The method follows Pérez-Acosta, Rayas-Sánchez and Martínez-Guerrero, "Optimal design of a classical CMOS OTA-Miller using numerical methods and SPICE simulations" (Sections 4.2 and 4.3).
 
-The present sizes come from a five-corner search of 150 evaluations (`make size EVALUATIONS=150`, log in `sizing/size.log`). Because noise binds every corner and stays far above its limit, `make size` runs the search with `--guard`: no other error may pass the larger of zero and its value at the start point, so the search can't trade a met row for a little noise. Two sizes were set back by hand for the fs_hot corner, which the search doesn't see (the auto-zero switch and the tail device), as their netlist comments and `doc/design_notes.rst` say. `make corners-log` runs one evaluation of the present sizes into `sizing/corners.log`.
+`make size EVALUATIONS=150` ran the five-corner search once (`sizing/size.log`). Because noise binds every corner and stays far above its limit, `make size` runs it with `--guard`: no other error may pass the larger of zero and its value at the start point, so the search can't trade a met row for a little noise. Its best point lowered the worst noise error by 2 percent, but it missed `settle_fast` at the fs_hot corner, which the search doesn't see, so the committed sizes are still those of the earlier tt-only search with the hand changes that the netlist comments and `doc/design_notes.rst` name. A search with fs_hot as a sixth corner is listed in `signoff/pending`. One evaluation of the present sizes is logged in `sizing/corners.log` (`make corners-log`).
 
 ## Behavioural model
 
