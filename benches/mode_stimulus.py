@@ -4,13 +4,12 @@
 import sys
 from pathlib import Path
 
-FAST_PERIOD = 200e-9
-SLOW_PERIOD = 1000e-9
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from function_stimulus import EDGE, FAST_PERIOD, INPUT_EDGE, SLOW_PERIOD, pwl  # noqa: E402
+
 SLOW_BEFORE = 4
 SLOW_AFTER = 3
 FAST_SAMPLES = 45
-EDGE = 0.5e-9
-INPUT_EDGE = 1e-9
 SPEED_DELAY = 2e-9
 LEVELS = (0.4, 1.2)
 
@@ -38,12 +37,6 @@ def stimulus():
         clock += [(time + period, "0"), (time + period + EDGE, "{vdd}")]
         time += period
     return clock, vin, change, time
-
-
-def pwl(points, per_line=6):
-    pairs = [f"{time * 1e9:.6g}n {value}" for time, value in points]
-    lines = [" ".join(pairs[start : start + per_line]) for start in range(0, len(pairs), per_line)]
-    return "\n+ ".join(lines)
 
 
 def deck():

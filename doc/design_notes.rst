@@ -198,3 +198,14 @@ Five-corner sizing run
 The largest error fell from 0.5633 to 0.5437 (noise at ff_cold, 187.6 to 185.2 uV in the sizing testbenches, 179.4 to 176.2 uV at tt). The best error was 0.5619 after 50 evaluations, 0.5549 after 100 and 0.5437 after 150, so the search was still improving by about 0.006 each 25 evaluations when it stopped. It was stopped at 150 of the allowed 300 evaluations to keep the run at 84 minutes, and at that rate the remaining 150 would not have brought noise below about 175 uV. The best point gave up settling margin at ss_hot (0.020 to 0.165 mV against the 0.35 mV target) and kept every other row of its five corners met.
 
 The best point was first taken with two sizes set back by hand, because the search does not see the fs_hot corner that set them: the auto-zero switch went back from 8.32 to 10 um, and the tail device from 499 to 444 um, since 480 um already overshot at fs_hot and fingers of 60 um or more break the drawn row (DRC of ``signoff/ota.toml`` fails from 60 um, at 55.5 um it passes). The OTA and the switch were redrawn with the other sizes and passed DRC and LVS. ``settle_fast`` at fs_hot and 1.62 V then read 0.636 mV against 0.5 mV (``signoff sim`` of ``settle_fast`` at fs_hot on the redrawn core), against 0.241 mV before. The search's smaller output load device (522.6 against 545.0 um) and larger Cc (54.9 against 53 um) both slow the output slew, which binds at that crossing. The search's sizes were therefore not kept: the circuit and the layout stay at the sizes of the entries above, and ``sizing/size.log`` is the record of the run. A search that is to set the sizes needs fs_hot as a sixth corner, and with the reset prologue and the logic as transistors each evaluation now costs several times more than in this run, so it is listed in ``signoff/pending``.
+
+Behavioural model
+-----------------
+
+The model (``model/``) predicts each held value from the input, the boosted switch's on-resistance at that level, the auto-zero switch's charge at that level, the OTA's finite gain, slewing and a linear settling with a slow pole-zero doublet, and the leakage at X. Each parameter comes from a simulation of one block at the same corner, so the agreement with the whole circuit tests the model and the wiring of the top level rather than a fit. Without the doublet (about 3e-4 of the step, with a time constant of 120 to 270 ns) the model was off by up to 0.09 mV. A first version read Cs 9 percent low from the sampling network's simulation, which only moved the droop term and the long records.
+
+The doublet also explains most of the ``droop`` row. At ff_hot the leakage into X is about 5 pA, or 3 uV/us, while the doublet's tail predicts about 0.10 mV of the 0.122 mV that the ``droop`` testbench reads.
+
+A circuit slip inside a block moves the model's block simulations and the whole circuit alike, so the agreement row can only catch a slip in the wiring of the top level. The planted fault for the model therefore swaps the OTA's inputs in the top level, which the block simulations wire themselves. ``model_fast`` at tt then reads an agreement of 1397 mV (``signoff sim`` on a patched copy). A first try, the auto-zero switch on p1 instead of the advanced p1e, moved the agreement only to 0.088 mV, and a flip switch on p1 made the testbench refuse its record, because the input itself was pulled.
+
+The gate-level logic makes each solver iteration of a whole-circuit run several times costlier. The ``settle_fast`` deck at tt took 293 s with it and 72 s with the logic replaced by two controlled sources (scratch copies of the sign-off deck, one ngspice thread each on an otherwise idle machine). Raising the maximum step from 0.5 to 2 ns saved 8 percent, and looser ``abstol`` and ``vntol`` 11 percent, so neither was kept. Every transient testbench must also run 37 clock periods before ``ready`` rises, and these periods, not the record, take most of the time.
