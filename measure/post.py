@@ -10,7 +10,7 @@ import numpy as np
 from measure import MeasureError
 from measure.held import held_values, memory_spread, mode_recovery, samples, track_offset
 from measure.loop import loop_margin
-from measure.waveform import (average, crossings, margin_from_overshoot, period_averages, settle_time, settle_within,
+from measure.waveform import (average, crossings, margin_from_overshoot, period_averages, settle_time,
                               settling_error, undershoot, value_at)
 from measure.wrdata import column, read_wrdata
 
@@ -169,7 +169,6 @@ def post_startup(args):
     if rises.size == 0:
         raise MeasureError(f"{path}: ready never rises after the ramp")
     emit("vcmf_v", vcmf[-1])
-    emit("vcmf_settle_us", settle_within(time, vcmf, args.vcmf_band_mv * 1e-3, ramp_end) * 1e6)
     emit("ready_us", (rises[0] - ramp_end) * 1e6)
     emit("vcmf_ready_mv", abs(value_at(time, vcmf, rises[0]) - vcmf[-1]) * 1e3)
 
@@ -232,7 +231,6 @@ def parser():
     startup.add_argument("--data", default="startup.dat")
     startup.add_argument("--ramp-end-us", type=float, required=True)
     startup.add_argument("--tolerance", type=float, default=0.02)
-    startup.add_argument("--vcmf-band-mv", type=float, default=1.0)
     startup.set_defaults(run=post_startup)
     return top
 

@@ -206,8 +206,6 @@ def test_startup_watches_current_and_common_mode(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     # 2 % of the 460 uA average is reached 0.5 us ln(39.1) after the step, read at period ends
     assert float(printed["settle_us"]) == pytest.approx(0.6 + 0.5 * math.log(360 / 9.2), abs=0.21)
-    # within 1 mV of the value at 30 us
-    assert float(printed["vcmf_settle_us"]) == pytest.approx(-3 * math.log(1 / 600 + math.exp(-10)) - 10, abs=0.02)
     assert float(printed["ready_us"]) == pytest.approx(7.0, abs=0.01)
     assert float(printed["vcmf_ready_mv"]) == pytest.approx(600 * (math.exp(-17 / 3) - math.exp(-30 / 3)), rel=0.01)
 
@@ -220,7 +218,8 @@ def test_startup_needs_ready_to_rise(tmp_path, capsys):
     assert "ready never rises" in capsys.readouterr().err
 
 
-def test_startup_refuses_a_common_mode_still_moving(tmp_path, capsys):
+def test_startup_reports_a_common_mode_still_moving_at_ready(tmp_path, capsys):
     write(tmp_path / "startup.dat", startup_record(20e-6))
-    assert post.main(["--dir", str(tmp_path), "startup", "--ramp-end-us", "10"]) == 1
-    assert "error" in capsys.readouterr().err
+    assert post.main(["--dir", str(tmp_path), "startup", "--ramp-end-us", "10"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["vcmf_ready_mv"]) == pytest.approx(600 * (math.exp(-17 / 20) - math.exp(-30 / 20)), rel=0.01)
