@@ -67,7 +67,8 @@ The figures below come from the `signoff run signoff/ibahold.toml` inside one `.
 | ctrl_setup_slack, ctrl_hold_slack, ctrl_route | at least 0 ns, 0 | 9.377 ns, 0.202 ns, 0 | signoff sim | met |
 | noise_estimate_fast, 105 C | at most 120 uV | 177.5 uV | ff_hot, CI run on 34cf181 (same sizes) | unmet, pending |
 | noise_fast, noise_slow (model) | at most 120 uV | the same estimate | | unmet, pending |
-| offset, droop, supply, phases, model_slow | | | | not reached by the run when read |
+| offset, mean and 3 sigma | within 12 mV | 2.70 to 2.76 mV (21 of the 30 samples) | tt | met by the samples done |
+| droop, supply, phases, model_slow | | | | not reached by the run when read |
 
 `signoff run signoff/ota.toml` and `signoff run signoff/bootswitch.toml` passed DRC and LVS on the drawn blocks in the same CI run (SIGNOFF PASS), each with one row of its own. The planted faults are `fault_circuit` (bias mode input tied low, fails `settle_fast`), `fault_layout` (a mis-wired device in the layout script, fails LVS of the switch), `fault_circuit_model` (the OTA's inputs swapped in the top level, `model_fast` reads 1397 mV at tt) and `fault_logic` (`ready` without its pending-change term, `ctrl_bench` counts 3790 failures). `signoff/pending` lists every open row with its reason.
 
