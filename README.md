@@ -66,9 +66,12 @@ The figures below come from the `signoff run signoff/ibahold.toml` inside one `.
 | ctrl_bench, ctrl_reset | 0 | 0 and 0 | signoff sim | met |
 | ctrl_setup_slack, ctrl_hold_slack, ctrl_route | at least 0 ns, 0 | 9.377 ns, 0.202 ns, 0 | signoff sim | met |
 | noise_estimate_fast, 105 C | at most 120 uV | 177.5 uV | ff_hot, CI run on 34cf181 (same sizes) | unmet, pending |
-| noise_fast, noise_slow (model) | at most 120 uV | the same estimate | | unmet, pending |
 | offset, mean and 3 sigma | within 12 mV | 2.70 to 2.76 mV (21 of the 30 samples) | tt | met by the samples done |
-| droop, supply, phases, model_slow | | | | not reached by the run when read |
+| droop, 500 ns at ff_hot | at most 0.25 mV | 0.119 mV | ff_hot | met |
+| supply_fast | at most 0.7 mA | 0.459 mA | tt | met |
+| supply_slow | at most 0.16 mA | 0.106 mA | tt | met |
+| noise_fast (model), 105 C | at most 120 uV | 169.2 uV at tt (agree_mv 0.024 mV, sfdr 87.7 dBc in the same run) | tt | unmet, pending |
+| phases, model_slow, the other model corners, mode at the other corners, faults | | | | not reached by the run when read |
 
 `signoff run signoff/ota.toml` and `signoff run signoff/bootswitch.toml` passed DRC and LVS on the drawn blocks in the same CI run (SIGNOFF PASS), each with one row of its own. The planted faults are `fault_circuit` (bias mode input tied low, fails `settle_fast`), `fault_layout` (a mis-wired device in the layout script, fails LVS of the switch), `fault_circuit_model` (the OTA's inputs swapped in the top level, `model_fast` reads 1397 mV at tt) and `fault_logic` (`ready` without its pending-change term, `ctrl_bench` counts 3790 failures). `signoff/pending` lists every open row with its reason.
 
