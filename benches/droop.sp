@@ -1,5 +1,7 @@
 Held-value droop over 500 ns
 
+.param fast=1
+
 * supply and pins
 vsupply vsupply 0 {vdd}
 rsupply vsupply vdd 1
@@ -10,14 +12,13 @@ vvcm vcms 0 0.6
 rvcm vcms vcm 1k
 vclk clks clkp pwl(0 0 0.5n {vdd} 100n {vdd} 100.5n 0 700n 0 700.5n {vdd} 800n {vdd} 800.5n 0) td={t0}
 rclk clks clk 100
-vspeed speeds 0 {vdd}
-rspeed speeds speed 1k
 cload vout 0 1p
 
-xdut vdd 0 vin vcm clk speed vout rst_n ready ibahold
-.include benches/prologue.sp
+xdut vdd 0 vin vcm clk fast ready vout ibahold_core
+.include benches/warmup.sp
+.include benches/core.sp
 
-.include spice/ibahold.spice
+.include spice/ibahold_core.spice
 
 .options reltol=1e-5 abstol=1e-14 vntol=1e-7 method=gear
 .csparam stop={t0+1390n}

@@ -64,6 +64,7 @@ xdut vdd 0 vin vcm clk speed vout rst_n ready ibahold
 .include benches/prologue.sp
 
 .include spice/ibahold.spice
+.include spice/ibahold_core.spice
 
 .options reltol=1e-5 abstol=1e-14 vntol=1e-7 method=gear
 .csparam stop={{t0+{(stop + 10e-9) * 1e9:.6g}n}}

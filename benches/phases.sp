@@ -10,20 +10,18 @@ vvcm vcms 0 0.6
 rvcm vcms vcm 1k
 vclk clks 0 pulse({vdd} 0 100n 0.5n 0.5n 99.5n 200n)
 rclk clks clk 100
-vspeed speeds 0 {vdd}
-rspeed speeds speed 1k
 cload vout 0 1p
 
 * threshold reference, half the supply
 vhalf half 0 {vdd/2}
 
-* The control logic is held in reset, since the phases don't depend on the mode.
-rrst rst_n 0 1k
-cready ready 0 5f
+* The phases don't depend on the control logic: the analog core runs in fast mode.
+.param fast=1
+.include benches/core.sp
 
-xdut vdd 0 vin vcm clk speed vout rst_n ready ibahold
+xdut vdd 0 vin vcm clk fast ready vout ibahold_core
 
-.include spice/ibahold.spice
+.include spice/ibahold_core.spice
 
 .options reltol=1e-4 method=gear
 .control

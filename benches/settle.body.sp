@@ -15,11 +15,9 @@ vclk clks clkp pwl(0 0 0.5n {vdd} {0.5*period} {vdd} {0.5*period+0.5n} 0 {period
 + {1.5*period} {vdd} {1.5*period+0.5n} 0 {1.5*period+2050n} 0 {1.5*period+2050.5n} {vdd}
 + {2*period+2050n} {vdd} {2*period+2050.5n} 0) td={t0}
 rclk clks clk 100
-vspeed speeds 0 {fast*vdd}
-rspeed speeds speed 1k
 cload vout 0 1p
 
-xdut vdd 0 vin vcm clk speed vout rst_n ready ibahold
+xdut vdd 0 vin vcm clk fast ready vout ibahold_core
 
 .options reltol=1e-5 abstol=1e-14 vntol=1e-7 method=gear
 .csparam stop={t0+2*period+4110n}

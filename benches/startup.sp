@@ -26,15 +26,16 @@ rrst rsts rst_n 1k
 xdut vdd 0 vin vcm clk speed vout rst_n ready ibahold
 
 .include spice/ibahold.spice
+.include spice/ibahold_core.spice
 
 .options reltol=1e-4 method=gear
 .control
-save i(vsupply) v(xdut.vcmf) v(clk) v(ready) v(vdd)
+save i(vsupply) v(xdut.xcore.vcmf) v(clk) v(ready) v(vdd)
 tran 1n 30u 0 2n uic
 set wr_singlescale
 set wr_vecnames
 let idd = -i(vsupply)
-let vcmf = v(xdut.vcmf)
+let vcmf = v(xdut.xcore.vcmf)
 let clk = v(clk)
 let ready = v(ready)
 let vdd = v(vdd)

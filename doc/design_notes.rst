@@ -172,7 +172,7 @@ The crossing run on commit 41711f1 (``python3 tools/crossings.py --jobs 6 --comm
 Control logic in the whole circuit
 ----------------------------------
 
-The control logic (``rtl/ibahold_ctrl.sv``) now drives the bias and the OTA's ``fast`` input, and its gate-level netlist from the flow's synthesis step runs as sky130_fd_sc_hd transistors in every whole-circuit testbench. Its mode register resets to slow mode, and ``ready`` stays low for 32 samples after reset. Each transient testbench therefore starts with a prologue (``benches/prologue.sp``): ``rst_n`` is released in the first hold, 37 samples run at 5 MS/s, and the measured record starts at 7.4 us, where ``ready`` has been high for two samples. The post scripts judge only holds in which ``ready`` is high, and the settling post script refuses a record in which ``ready`` is low during a judged hold.
+The control logic (``rtl/ibahold_ctrl.sv``) now drives the bias and the OTA's ``fast`` input, and its gate-level netlist from the flow's synthesis step runs as sky130_fd_sc_hd transistors in the whole circuit (since then only in the testbenches in which it acts; see the analog core below). Its mode register resets to slow mode, and ``ready`` stays low for 32 samples after reset. Each testbench of the whole circuit therefore starts with a prologue (``benches/prologue.sp``): ``rst_n`` is released in the first hold, 37 samples run at 5 MS/s, and the measured record starts at 7.4 us, where ``ready`` has been high for two samples. The post scripts judge only holds in which ``ready`` is high, and the settling post script refuses a record in which ``ready`` is low during a judged hold.
 
 A slow to fast change cannot be marked by ``ready`` at once, because ``speed`` passes a two-flop synchronizer. ``ready`` falls at the second rising edge after ``speed`` rises, and the mode register takes it at the third. If the clock were raised to 5 MS/s together with ``speed``, the samples in between would be taken at 5 MS/s in slow mode with ``ready`` high. Taking ``ready`` from the first synchronizer flop would close that gap but lets ``ready`` and the mode register resolve a metastable sample differently. The datasheet therefore asks you to keep the slow clock for three samples after raising ``speed``. The ``function`` and ``mode`` testbenches follow that rule. A change to slow mode has no such window, since a fast-mode sample taken at 1 MS/s only settles sooner.
 
@@ -209,3 +209,14 @@ The doublet also explains most of the ``droop`` row. At ff_hot the leakage into 
 A circuit slip inside a block moves the model's block simulations and the whole circuit alike, so the agreement row can only catch a slip in the wiring of the top level. The planted fault for the model therefore swaps the OTA's inputs in the top level, which the block simulations wire themselves. ``model_fast`` at tt then reads an agreement of 1397 mV (``signoff sim`` on a patched copy). A first try, the auto-zero switch on p1 instead of the advanced p1e, moved the agreement only to 0.088 mV, and a flip switch on p1 made the testbench refuse its record, because the input itself was pulled.
 
 The gate-level logic makes each solver iteration of a whole-circuit run several times costlier. The ``settle_fast`` deck at tt took 293 s with it and 72 s with the logic replaced by two controlled sources (scratch copies of the sign-off deck, one ngspice thread each on an otherwise idle machine). Raising the maximum step from 0.5 to 2 ns saved 8 percent, and looser ``abstol`` and ``vntol`` 11 percent, so neither was kept. Every transient testbench must also run 37 clock periods before ``ready`` rises, and these periods, not the record, take most of the time.
+
+Analog core for the testbenches in which the logic does not act
+----------------------------------------------------------------
+
+With the logic as transistors and the reset prologue in every transient testbench, the one clean-clone ``.ci/run`` on commit 41489cf did not finish ``signoff run signoff/ibahold.toml`` in two hours on 8 cores. Scratch copies of the ``settle_fast`` deck at tt (eight ngspice runs at once, one thread each) showed where the time goes: the whole deck took 515 s, its 7.4 us prologue alone 463 s, and the same prologue with the logic replaced by two sources 50 s. The logic hardly changes the number of time points (44 000 against 42 000 accepted in the prologue), but its 36 cells add about 450 transistors to the matrix, so each point costs about nine times as much. A ``reltol`` of 1e-4 instead of 1e-5 saved 21 percent and trapezoidal integration 4 percent, and neither was kept.
+
+The top level is now split: ``ibahold_core`` holds the analog blocks with ``fast`` and ``ready`` as inputs, and ``ibahold`` is the control logic and the core. The logic acts as transistors in the testbenches in which it does something: ``mode`` (the slow to fast change, with ``ready`` judged against the held error), ``startup`` (reset, ``ready`` and the filter bypass) and the two supply testbenches, whose current includes the logic's. The other transient testbenches (``function``, ``settle_fast``, ``settle_slow``, ``offset``, ``droop``, ``phases``, the model's nine-level record and the sizing tool's settling and memory runs) drive the core's ``fast`` and ``ready`` through 1 kohm. In ``function`` the two follow the logic's sequence for its mode change (``ready`` falls at the second rising edge after ``speed``, ``fast`` rises at the third, and ``ready`` rises 32 edges later), written by the stimulus script from the logic's description. Instead of the prologue these testbenches start with five samples at 5 MS/s (``benches/warmup.sp``).
+
+The first warm-up started in hold, and one of four mismatch samples of ``offset`` read 3.33 mV against 2.71 to 2.72 mV for the others. ngspice's operating point had failed for that sample (gmin and source stepping both failed), and its pseudo-transient start left vcmf 37 mV low, which the 4 us filter had not recovered from when the record started. The prologue had hidden this, because the filter is bypassed while ``ready`` is low. The warm-up now starts in track, as the testbenches did before the logic was added, and six samples then read 2.708 to 2.723 mV (``signoff sim`` of ``offset`` at tt with six samples).
+
+At tt the core testbenches give ``function`` 2.97 mV with memory 0.029 mV, ``settle_fast`` 0.102 mV, ``settle_slow`` 0.080 mV, ``droop`` 0.104 mV and ``model_fast`` agreement 0.016 mV (``signoff sim`` at tt on the extracted OTA and switch). With the logic and the prologue, ``settle_fast`` at tt had read 0.095 mV and ``model_fast`` 0.019 mV (``signoff sim`` of each). ``function``, ``settle_fast``, ``settle_slow``, ``droop`` and ``phases`` at tt took 2 min 22 s together, on five cores.

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by hand calculation against the requirements and the kit's model parameters. Each finding below has a failing case, and the plan was changed for each one. The last column names the bench, project row or test that now covers the case, or the pending entry that will once the part exists.
 
-Cases 11 and 12 come from a second reading of the plan, made the same way. Cases 20 to 23 come from working the control logic's sequences through the whole circuit when it was added.
+Cases 11 and 12 come from a second reading of the plan, made the same way. Cases 20 to 23 come from working the control logic's sequences through the whole circuit when it was added, and case 24 from the CPU time of the sign-off run with the logic in place.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +143,7 @@ The first cut on transistors was reviewed with the project's testbenches run on 
      - ``ready`` is decoded from the count and the mode register without a flop of its own. At the edge where the mode register and the count change together it could glitch high.
      - low
      - None, because a registered ``ready`` would be a sample late for the pending-change term. The transistor check of the gate-level netlist at tt and at ss, 1.62 V and -40 C showed at most 6.1 mV on ``ready`` at that edge.
-     - ``ctrl_bench`` (checks 1 ns after every edge) and the whole-circuit testbenches, which run the gate-level netlist as transistors.
+     - ``ctrl_bench`` (checks 1 ns after every edge) and the ``mode``, ``startup`` and supply testbenches, which run the gate-level netlist as transistors.
    * - 22
      - The reset is released asynchronously, so near a clock edge the count can leave reset one edge late.
      - low
@@ -154,3 +154,8 @@ The first cut on transistors was reviewed with the project's testbenches run on 
      - medium
      - A minimum-size switch, about 0.2 fC or 0.01 mV.
      - ``startup`` with the project row ``vcmf_ready``, and the held values of ``mode`` before and after ``ready`` rises.
+   * - 24
+     - With the logic's 36 cells as transistors and a 7.4 us reset prologue in every transient testbench, each time point costs about nine times as much, and ``signoff run signoff/ibahold.toml`` did not finish in two hours on 8 cores (``function`` about 30 minutes a corner).
+     - high
+     - An analog-core top level, ``ibahold_core``, whose ``fast`` and ``ready`` the testbenches in which the logic does not act drive directly, after a five-sample warm-up. The logic stays as transistors where it acts.
+     - The ``mode``, ``startup``, ``supply_fast`` and ``supply_slow`` testbenches on the whole circuit, and the CI wall time that ``.ci/run`` prints.

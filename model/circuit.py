@@ -11,7 +11,8 @@ from model import ModelError
 from model.spice import FINISH, instance, subckt_ports
 
 ROOT = Path(__file__).absolute().parent.parent
-TOP = ROOT / "spice" / "ibahold.spice"
+TOP = ROOT / "spice" / "ibahold_core.spice"
+TOP_NAME = "ibahold_core"
 
 LEVELS = tuple(round(0.4 + 0.1 * step, 2) for step in range(9))
 MODES = {
@@ -22,17 +23,15 @@ EDGE = 0.5e-9
 INPUT_EDGE = 1e-9
 RECORD = "circuit.dat"
 
-# top level and start of the record
-# The pins are connected by name. rst_n is held low through 1 kohm for the first 150 ns with
-# the clock running, and 37 samples at 200 ns, with the input at 0.4 V and speed at its mode's
-# level, pass before the first measured sample, so that the mode register, ready and vcmf
-# have settled.
-TOP_NETS = {"vdd": "vdd", "vss": "0", "vin": "vin", "vcm": "vcm", "clk": "clk", "speed": "speed", "vout": "vout",
-            "rst_n": "rst_n", "ready": "ready"}
-PROLOGUE_SAMPLES = 37
-PROLOGUE_PERIOD = 200e-9
-PROLOGUE_SOURCES = "vrst rsts 0 pwl(0 0 150n 0 151n {vdd})\nrrst rsts rst_n 1k\ncready ready 0 5f\n"
-CONTROL = {"fast": "v(xdut.fast)", "ready": "v(ready)"}
+# analog core and start of the record
+# The control logic does not act in this record: the mode does not change and ready is high,
+# so the core's fast and ready pins are driven by the bench, each through 1 kohm. Three samples
+# at the mode's period, with the input at 0.4 V, pass before the first measured sample.
+TOP_NETS = {"vdd": "vdd", "vss": "0", "vin": "vin", "vcm": "vcm", "clk": "clk", "fast": "fast", "ready": "ready",
+            "vout": "vout"}
+WARMUP_SAMPLES = 3
+CONTROL_SOURCES = "vready readys 0 {vdd}\nrready readys ready 1k\ncready ready 0 5f\n"
+CONTROL = {"fast": "v(fast)", "ready": "v(ready)"}
 
 
 def top_ports(path=TOP):
@@ -40,16 +39,13 @@ def top_ports(path=TOP):
         text = Path(path).read_text()
     except OSError as error:
         raise ModelError(f"{path}: {error.strerror}") from error
-    return subckt_ports(text, "ibahold")
+    return subckt_ports(text, TOP_NAME)
 
 
 def stimulus(mode):
     """Clock and input breakpoints, and the clock falls of the measured holds."""
     period = MODES[mode]["period"]
-    plan = [(PROLOGUE_PERIOD, 0.4)] * PROLOGUE_SAMPLES
-    if period != PROLOGUE_PERIOD:
-        plan.append((period, 0.4))
-    plan += [(period, level) for level in LEVELS]
+    plan = [(period, 0.4)] * WARMUP_SAMPLES + [(period, level) for level in LEVELS]
     clock = [(0.0, "{vdd}")]
     vin = [(0.0, 0.4)]
     falls = []
@@ -74,7 +70,7 @@ def pwl(points, per_line=6):
 def deck(mode, includes, ports):
     clock, vin, _, stop = stimulus(mode)
     speed = "{vdd}" if MODES[mode]["speed"] else "0"
-    dut = instance("xdut", "ibahold", TOP_NETS, ports)
+    dut = instance("xdut", TOP_NAME, TOP_NETS, ports)
     control = "".join(f"let {name} = {vector}\n" for name, vector in CONTROL.items())
     return f"""Held values at nine input levels, {mode} mode
 
@@ -93,15 +89,15 @@ rvcm vcms vcm 1k
 vclk clks 0 pwl(
 + {pwl(clock)})
 rclk clks clk 100
-vspeed speeds 0 {speed}
-rspeed speeds speed 1k
+vfast fasts 0 {speed}
+rfast fasts fast 1k
 cload vout 0 1p
-{PROLOGUE_SOURCES}
+{CONTROL_SOURCES}
 {dut}
 
 .options reltol=1e-5 abstol=1e-14 vntol=1e-7 method=gear
 .control
-save v(vout) v(clk) v(vdd) v(vin) v(speed) {" ".join(CONTROL.values())}
+save v(vout) v(clk) v(vdd) v(vin) {" ".join(CONTROL.values())}
 tran 0.2n {(stop + 10e-9) * 1e9:.6g}n 0 1n
 set wr_singlescale
 set wr_vecnames
@@ -109,8 +105,7 @@ let vout = v(vout)
 let clk = v(clk)
 let vdd = v(vdd)
 let vin = v(vin)
-let speed = v(speed)
-{control}wrdata {RECORD} vout clk vdd vin speed fast ready
+{control}wrdata {RECORD} vout clk vdd vin fast ready
 .endc
 {FINISH}.end
 """

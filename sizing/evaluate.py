@@ -1,7 +1,6 @@
 """One evaluation of a candidate over corners and modes"""
 
 import math
-import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -19,6 +18,7 @@ SETTLE_BODY = ROOT / "benches" / "settle.body.sp"
 SUPPLY_BODY = ROOT / "benches" / "supply.body.sp"
 NOISE_BODY = ROOT / "benches" / "noise.body.sp"
 PROLOGUE = ROOT / "benches" / "prologue.sp"
+CORE = (ROOT / "benches" / "warmup.sp", ROOT / "benches" / "core.sp")
 CONTROL = ROOT / "build" / "ctrl" / "ibahold_ctrl.spice"
 FINISH = ".control\necho sizing_run_complete\n.endc\n"
 
@@ -42,19 +42,11 @@ TARGETS = {
 
 
 def netlists(cells):
-    """The top level, the candidate's blocks and the control logic's gate-level netlist from the build."""
+    """The top level, the analog core, the candidate's blocks and the control logic's gate-level netlist."""
     if not CONTROL.is_file():
         raise design.DesignError(f"missing {CONTROL}; run make build first")
-    top = (design.SPICE / "ibahold.spice").read_text()
-    return "\n".join([top] + [cells[name] for name in design.LEAVES] + [CONTROL.read_text()])
-
-
-def prologue_seconds():
-    """Length of the reset and ready prologue that the transient benches start with."""
-    found = re.search(r"^\.param t0=([0-9.]+)u\s*$", PROLOGUE.read_text(), re.M)
-    if not found:
-        raise design.DesignError(f"{PROLOGUE}: no '.param t0=...u' line")
-    return float(found.group(1)) * 1e-6
+    tops = [(design.SPICE / name).read_text() for name in ("ibahold.spice", "ibahold_core.spice")]
+    return "\n".join(tops + [cells[name] for name in design.LEAVES] + [CONTROL.read_text()])
 
 
 def parameters(mode):
@@ -62,13 +54,17 @@ def parameters(mode):
     return f".param fast={setting['fast']} period={setting['period']} step={setting['step']}\n"
 
 
-def bench_deck(title, header, mode, body, prologue=False):
-    """A deck that includes a bench body unchanged, after the candidate's netlists in cells.spice."""
-    start = f".include {PROLOGUE}\n" if prologue else ""
-    return f"{title}\n{header}{parameters(mode)}.include cells.spice\n{start}.include {body}\n{FINISH}.end\n"
+def bench_deck(title, header, mode, body, start=()):
+    """A deck that includes a bench body unchanged, after the candidate's netlists in cells.spice.
+
+    start holds the files of sources that the body's top level needs: the reset prologue for the
+    whole circuit, or the warm-up and the control pins for the analog core.
+    """
+    first = "".join(f".include {path}\n" for path in start)
+    return f"{title}\n{header}{parameters(mode)}.include cells.spice\n{first}.include {body}\n{FINISH}.end\n"
 
 
-def run_bench(folder, name, title, header, cells, mode, body, prologue=False):
+def run_bench(folder, name, title, header, cells, mode, body, start=()):
     """Write the candidate's netlists into the run folder, then run one bench body on them."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -79,7 +75,7 @@ def run_bench(folder, name, title, header, cells, mode, body, prologue=False):
         stale.unlink()
     (folder / "cells.spice").write_text(netlists(cells))
 
-    output = spice.run(bench_deck(title, header, mode, body, prologue), folder, name)
+    output = spice.run(bench_deck(title, header, mode, body, start), folder, name)
     failed = [line for line in output.splitlines() if line.lower().startswith("error") or "doanalyses" in line.lower()]
     if failed:
         raise spice.SpiceError(f"{folder / name}.sp: {failed[0].strip()}")
@@ -107,19 +103,19 @@ def run_noise(folder, header, cells, mode):
 
 
 def run_settle(folder, header, cells, mode):
-    run_bench(folder, "settle", f"Settling, {mode} mode", header, cells, mode, SETTLE_BODY, prologue=True)
+    run_bench(folder, "settle", f"Settling, {mode} mode", header, cells, mode, SETTLE_BODY, start=CORE)
     error = settle_error(Path(folder) / "settle.dat", MODES[mode]["settle_ns"], LATE_NS, 2)
     return {"settle_mv": abs(error) * 1e3}
 
 
 def run_memory(folder, header, cells, mode):
     run_bench(folder, "memory", f"Track memory, {mode} mode", header, cells, mode, BENCHES / "memory.body.sp",
-              prologue=True)
-    return {"memory_mv": abs(track_memory(Path(folder) / "memory.dat", skip=prologue_seconds())) * 1e3}
+              start=CORE)
+    return {"memory_mv": abs(track_memory(Path(folder) / "memory.dat")) * 1e3}
 
 
 def run_supply(folder, header, cells, mode):
-    run_bench(folder, "supply", f"Supply current, {mode} mode", header, cells, mode, SUPPLY_BODY, prologue=True)
+    run_bench(folder, "supply", f"Supply current, {mode} mode", header, cells, mode, SUPPLY_BODY, start=(PROLOGUE,))
     return {"idd_ma": supply_current(Path(folder) / "supply.dat", MODES[mode]["period_ns"], 10) * 1e3}
 
 

@@ -94,12 +94,3 @@ def test_final_table_shows_every_specification_at_every_corner_and_mode():
     assert set(rows) == {spec for spec, _, _ in items}
     assert all(float(value) > 0 for value in rows["pm_track_low"])
     assert rows["supply"][2:] == ["-", "-"]
-
-
-def test_prologue_length_is_read_from_its_deck(tmp_path, monkeypatch):
-    assert evaluate.prologue_seconds() == pytest.approx(7.4e-6)
-    garbled = tmp_path / "prologue.sp"
-    garbled.write_text("* Reset and ready prologue\n.param t0=7.4\n")
-    monkeypatch.setattr(evaluate, "PROLOGUE", garbled)
-    with pytest.raises(ValueError, match="t0"):
-        evaluate.prologue_seconds()

@@ -17,11 +17,9 @@ vclk clks clkp pwl(0 0 0.5n {vdd} {0.5*period} {vdd} {0.5*period+0.5n} 0 {period
 + {2.5*period} {vdd} {2.5*period+0.5n} 0 {3*period} 0 {3*period+0.5n} {vdd}
 + {3.5*period} {vdd} {3.5*period+0.5n} 0) td={t0}
 rclk clks clk 100
-vspeed speeds 0 {fast*vdd}
-rspeed speeds speed 1k
 cload vout 0 1p
 
-xdut vdd 0 vin vcm clk speed vout rst_n ready ibahold
+xdut vdd 0 vin vcm clk fast ready vout ibahold_core
 
 .options reltol=1e-5 abstol=1e-14 vntol=1e-7 method=gear
 .csparam stop={t0+3.75*period}

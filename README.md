@@ -18,7 +18,7 @@ ibahold is a bootstrapped track-and-hold on SKY130 for the shared 10-bit readout
 
 In track (clk high) the OTA is closed in unity gain through the auto-zero switch, so Cs stores the input less the OTA's offset. At the falling clk edge p1e opens first and releases X, then p1 opens the sampling switch, and p2 flips the bottom plate of Cs onto the output. The held output is the input, with the offset cancelled and a pedestal that does not depend on the signal.
 
-The control logic (`rtl/ibahold_ctrl.sv`) synchronizes `speed`, updates the mode at the start of a track phase and holds `ready` low for 32 samples after reset or a mode change. While `ready` is low, the resistor of the vcm filter is bypassed, so vcmf has settled when the first sample is released. Its gate-level netlist from the flow's synthesis step runs as sky130_fd_sc_hd transistors in every whole-circuit testbench.
+The control logic (`rtl/ibahold_ctrl.sv`) synchronizes `speed`, updates the mode at the start of a track phase and holds `ready` low for 32 samples after reset or a mode change. While `ready` is low, the resistor of the vcm filter is bypassed, so vcmf has settled when the first sample is released. Its gate-level netlist from the flow's synthesis step runs as sky130_fd_sc_hd transistors in the testbenches in which it acts (`mode`, `startup`, `supply_fast`, `supply_slow`). The others run the analog core `ibahold_core` (`spice/ibahold_core.spice`) with `fast` and `ready` driven as the logic drives them (see the design notes, analog core for the testbenches in which the logic does not act).
 
 ## Quick start
 
@@ -27,7 +27,7 @@ make setup && make tt
 make check
 ```
 
-The first line installs the Python packages and runs the whole circuit at the typical corner (the `function` testbench, nine levels in each mode, up to half an hour with the logic as transistors). The second runs the tests: pytest, then `signoff run` on each configuration in `signoff/`, then it prints `signoff/pending`. CI (`.ci/run`) runs the same two steps after `make build`.
+The first line installs the Python packages and runs the whole circuit at the typical corner (the `function` testbench, nine levels in each mode, a few minutes). The second runs the tests: pytest, then `signoff run` on each configuration in `signoff/`, then it prints `signoff/pending`. CI (`.ci/run`) runs the same two steps after `make build`.
 
 ## Tools
 
@@ -73,7 +73,7 @@ The figures below come from the `signoff run signoff/ibahold.toml` inside one `.
 | noise_fast (model), 105 C | at most 120 uV | 169.2 uV at tt (agree_mv 0.024 mV, sfdr 87.7 dBc in the same run) | tt | unmet, pending |
 | phases, model_slow, the other model corners, mode at the other corners, faults | | | | not reached by the run when read |
 
-`signoff run signoff/ota.toml` and `signoff run signoff/bootswitch.toml` passed DRC and LVS on the drawn blocks in the same CI run (SIGNOFF PASS), each with one row of its own. The planted faults are `fault_circuit` (bias mode input tied low, fails `settle_fast`), `fault_layout` (a mis-wired device in the layout script, fails LVS of the switch), `fault_circuit_model` (the OTA's inputs swapped in the top level, `model_fast` reads 1397 mV at tt) and `fault_logic` (`ready` without its pending-change term, `ctrl_bench` counts 3790 failures). `signoff/pending` lists every open row with its reason.
+`signoff run signoff/ota.toml` and `signoff run signoff/bootswitch.toml` passed DRC and LVS on the drawn blocks in the same CI run (SIGNOFF PASS), each with one row of its own. The planted faults are `fault_circuit` (bias mode input tied low, fails `settle_fast`), `fault_layout` (a mis-wired device in the layout script, fails LVS of the switch), `fault_circuit_model` (the OTA's inputs swapped in the analog core, `model_fast` reads 1397 mV at tt) and `fault_logic` (`ready` without its pending-change term, `ctrl_bench` counts 3790 failures). `signoff/pending` lists every open row with its reason.
 
 A whole `signoff run signoff/ibahold.toml` now takes well over an hour on 8 cores, against the 30 minutes that CI aims at. The logic's transistors make every solver iteration of a whole-circuit run several times costlier, and every transient testbench must count 32 samples before `ready` rises (see the design notes, behavioural model).
 
@@ -100,7 +100,7 @@ After raising `speed`, keep the 1 MS/s clock for three more samples before you c
 | `layout/` | `core.tcl`, the Magic script that draws the OTA and the boosted switch into `build/layout/` |
 | `rtl/` | The control logic `ibahold_ctrl.sv` |
 | `model/` | The behavioural model and its command testbenches `model_fast` and `model_slow` (`python3 -m model.bench`) |
-| `benches/` | ngspice testbenches run by `signoff`. A fast and a slow deck share one `.body.sp`. `function.sp` and `mode.sp` are written by their `_stimulus.py` scripts, and every transient deck starts with the reset prologue `prologue.sp`. `ctrl/` holds the logic's testbenches and its flow script |
+| `benches/` | ngspice testbenches run by `signoff`. A fast and a slow deck share one `.body.sp`. `function.sp` and `mode.sp` are written by their `_stimulus.py` scripts. The decks of the whole circuit start with the reset prologue `prologue.sp`, and those of the analog core with the warm-up `warmup.sp` and the control pins `core.sp`. `ctrl/` holds the logic's testbenches and its flow script |
 | `measure/` | The testbenches' measurements (`python3 -m measure.post`) and the output noise estimate (`python3 -m measure.noise`), which the sizing tool also imports |
 | `sizing/` | The minimax sizing tool and its own small testbench bodies |
 | `tests/` | pytest tests, with their inputs, the planted faults among them, in `tests/cases/` |
