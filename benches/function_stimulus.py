@@ -4,6 +4,9 @@
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from spiceio import pwl  # noqa: E402
+
 LEVELS = [round(0.4 + 0.1 * step, 2) for step in range(9)]
 FAST_PERIOD = 200e-9
 SLOW_PERIOD = 1000e-9
@@ -54,12 +57,6 @@ def stimulus():
         clock += [(time + period, "0"), (time + period + EDGE, "{vdd}")]
         time += period
     return clock, vin, mode_change, time
-
-
-def pwl(points, per_line=6):
-    pairs = [f"{time * 1e9:.6g}n {value}" for time, value in points]
-    lines = [" ".join(pairs[start : start + per_line]) for start in range(0, len(pairs), per_line)]
-    return "\n+ ".join(lines)
 
 
 def control(mode_change):

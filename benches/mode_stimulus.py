@@ -5,7 +5,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from function_stimulus import EDGE, FAST_PERIOD, INPUT_EDGE, SLOW_PERIOD, pwl  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from function_stimulus import EDGE, FAST_PERIOD, INPUT_EDGE, SLOW_PERIOD  # noqa: E402
+from spiceio import pwl  # noqa: E402
 
 SLOW_BEFORE = 4
 SLOW_AFTER = 3

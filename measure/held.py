@@ -73,15 +73,17 @@ def mode_recovery(holds, change, band, step=0.05, confirm=4):
             raise MeasureError(f"no steady {mode} hold at {hold['input']:.3g} V to compare the hold at {hold['edge']:.4g} s")
         return abs(hold["held"] - hold["input"] - steady[key]) > band
 
-    fast = [hold for hold in holds if hold["fast"] and hold["edge"] > change]
-    if len(fast) <= confirm:
-        raise MeasureError(f"found {len(fast)} fast holds after the change, expected more than {confirm}")
-    late = [index for index, hold in enumerate(fast) if off(hold)]
+    after = [hold["fast"] and hold["edge"] > change for hold in holds]
+    if sum(after) <= confirm:
+        raise MeasureError(f"found {sum(after)} fast holds after the change, expected more than {confirm}")
+    judged = [(hold, later, off(hold)) for hold, later in zip(holds, after) if later or hold["ready"]]
+    fast = [(hold, bad) for hold, later, bad in judged if later]
+    late = [index for index, (_, bad) in enumerate(fast) if bad]
     first = late[-1] + 1 if late else 0
     if first > len(fast) - confirm:
         raise MeasureError("the fast-mode error does not stay settled before the record ends")
-    misses = sum(1 for hold in holds if hold["ready"] and off(hold))
-    return fast[first]["instant"] - change, misses
+    misses = sum(1 for hold, _, bad in judged if hold["ready"] and bad)
+    return fast[first][0]["instant"] - change, misses
 
 
 def memory_spread(holds, step=0.05):

@@ -83,28 +83,28 @@ def transient(folder, name):
     return path, columns
 
 
-def settle_error(path, early_ns, late_ns, holds):
-    """Worse settling error in volts of the last holds of a record with vout, clk, vdd and ready."""
-    _, columns = read_wrdata(path)
+def judged_holds(columns, path, holds):
+    """Time, logic threshold and clock falls of the last `holds` holds, each released with ready high."""
     time = column(columns, "time", path)
     clock = column(columns, "clk", path)
     threshold = 0.5 * float(np.max(column(columns, "vdd", path)))
-    error = settling_error(
-        time,
-        column(columns, "vout", path),
-        clock,
-        threshold,
-        early_ns * 1e-9,
-        late_ns * 1e-9,
-        holds,
-    )
+    edges = crossings(time, clock, threshold, falling=True)
+    if len(edges) < holds:
+        raise MeasureError(f"{path}: {len(edges)} holds, expected at least {holds}")
 
     # judge only holds that the IP releases
-    first = crossings(time, clock, threshold, falling=True)[-holds]
     ready = column(columns, "ready", path)
-    if np.min(ready[time >= first]) < threshold:
+    if np.min(ready[time >= edges[-holds]]) < threshold:
         raise MeasureError(f"{path}: ready is low in a judged hold")
-    return error
+    return time, threshold, edges[-holds:]
+
+
+def settle_error(path, early_ns, late_ns, holds):
+    """Worse settling error in volts of the last holds of a record with vout, clk, vdd and ready."""
+    _, columns = read_wrdata(path)
+    time, threshold, _ = judged_holds(columns, path, holds)
+    return settling_error(time, column(columns, "vout", path), column(columns, "clk", path), threshold,
+                          early_ns * 1e-9, late_ns * 1e-9, holds)
 
 
 def supply_current(path, period_ns, periods):

@@ -1,4 +1,4 @@
-"""Whole-circuit testbench at nine input levels"""
+"""Testbench of the analog core at nine input levels"""
 
 from pathlib import Path
 
@@ -9,6 +9,7 @@ from measure.held import held_values
 from measure.wrdata import column, read_wrdata
 from model import ModelError
 from model.spice import FINISH, instance, subckt_ports
+from spiceio import pwl
 
 ROOT = Path(__file__).absolute().parent.parent
 TOP = ROOT / "spice" / "ibahold_core.spice"
@@ -60,11 +61,6 @@ def stimulus(mode):
             falls.append(fall)
         time += length
     return clock, vin, falls, time
-
-
-def pwl(points, per_line=6):
-    pairs = [f"{time * 1e9:.6g}n {value}" for time, value in points]
-    return "\n+ ".join(" ".join(pairs[start:start + per_line]) for start in range(0, len(pairs), per_line))
 
 
 def deck(mode, includes, ports):

@@ -2,20 +2,13 @@
 
 import os
 import re
-import subprocess
 from pathlib import Path
 
+import spiceio
 from model import ModelError
 
 DONE = "model_run_complete"
 FINISH = f".control\necho {DONE}\n.endc\n"
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 # ngspice goes on to the next line after most failures, so its log is searched as well
 FAILURES = re.compile(
@@ -57,16 +50,14 @@ class Setting:
 
 def subckt_ports(text, name):
     """Port names of one subcircuit in a netlist, continuation lines included."""
-    lines = text.splitlines()
-    for index, line in enumerate(lines):
+    try:
+        lines = spiceio.logical_lines(text)
+    except spiceio.SpiceRunError as error:
+        raise ModelError(str(error)) from error
+    for _, line in lines:
         fields = line.split()
         if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name.lower():
-            ports = fields[2:]
-            for more in lines[index + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            return [port for port in ports if "=" not in port]
+            return [port for port in fields[2:] if "=" not in port]
     raise ModelError(f"the netlist has no subcircuit {name}")
 
 
@@ -81,21 +72,16 @@ def instance(label, name, nets, ports):
 def run(deck, folder, outputs=()):
     """Run one deck in its own folder; return what ngspice printed."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
 
     # clear the records of an earlier run
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
 
     path = folder / "run.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdin=subprocess.DEVNULL,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
-    if result.returncode != 0:
-        raise ModelError(f"ngspice exited with {result.returncode} on {path}")
+    try:
+        output = spiceio.run(deck, folder, "run")
+    except spiceio.SpiceRunError as error:
+        raise ModelError(str(error)) from error
     failed = [line.strip() for line in output.splitlines() if FAILURES.match(line)]
     if failed:
         raise ModelError(f"{path}: {failed[0]}")

@@ -71,14 +71,6 @@ def header(name, corners=None, temp=None, seed=1):
     return "\n".join(lines) + "\n"
 
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
-
-
 def main(argv):
     if len(argv) != 2:
         sys.stderr.write("usage: python3 -m sizing.corners CORNER\n")

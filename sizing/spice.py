@@ -2,16 +2,14 @@
 
 import math
 import re
-import subprocess
-from pathlib import Path
 
-from sizing.corners import SPICEINIT
+import spiceio
 
 DONE = "sizing_run_complete"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
 
-class SpiceError(RuntimeError):
+class SpiceError(spiceio.SpiceRunError):
     """A simulation that did not run to its end or printed something unreadable."""
 
 
@@ -43,20 +41,7 @@ def parse_figures(text, expected):
 
 def run(deck, folder, name="deck"):
     """Run one deck in its own folder and return what ngspice printed."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    result = subprocess.run(
-        ["ngspice", "-b", path.name],
-        cwd=folder,
-        stdin=subprocess.DEVNULL,
-        capture_output=True,
-        text=True,
-    )
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
-    if result.returncode != 0:
-        raise SpiceError(f"ngspice exited with {result.returncode} on {path}")
-    return output
+    try:
+        return spiceio.run(deck, folder, name)
+    except spiceio.SpiceRunError as error:
+        raise SpiceError(str(error)) from error

@@ -8,6 +8,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import spiceio  # noqa: E402
+
 KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 RESERVED = {"vdd", "vss", "0", "gnd"}
@@ -268,15 +271,10 @@ def read_library(path):
     except (OSError, UnicodeDecodeError) as error:
         raise NetlistError(f"cannot read cell library {path}: {error}") from None
 
-    # Join continuation lines
-    lines = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError(f"{path}:{number}: continuation line with nothing to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        else:
-            lines.append((number, line.rstrip()))
+    try:
+        lines = spiceio.logical_lines(text, str(path))
+    except spiceio.SpiceRunError as error:
+        raise NetlistError(str(error)) from None
 
     # Collect the subcircuits
     library = {}

@@ -23,8 +23,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, held, loop, noise, wrdata  # noqa: E402
-from measure.waveform import crossings, value_at  # noqa: E402
+from measure.post import judged_holds  # noqa: E402
+from measure.waveform import value_at  # noqa: E402
 from model import ModelError, equations, linearity  # noqa: E402
+import spiceio  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "ibahold"
 DOC = ROOT / "doc"
@@ -248,23 +250,17 @@ def held_plot(run, config, target):
 def settle_curves(columns, path, early, late, holds):
     """Each judged hold's edge, and vout and its error against the late value from the edge on.
 
-    The judged holds are the last `holds` clock falls, as in the settling measurement,
-    and each must be released with ready high.
+    The judged holds are those of the settling measurement (measure.post.judged_holds).
     """
-    time = wrdata.column(columns, "time", path)
+    try:
+        time, _, edges = judged_holds(columns, path, holds)
+    except MeasureError as error:
+        raise DatasheetError(str(error)) from error
     vout = wrdata.column(columns, "vout", path)
-    clock = wrdata.column(columns, "clk", path)
-    ready = wrdata.column(columns, "ready", path)
-    threshold = 0.5 * float(np.max(wrdata.column(columns, "vdd", path)))
-    edges = crossings(time, clock, threshold, falling=True)
-    if len(edges) < holds:
-        raise DatasheetError(f"{path}: {len(edges)} holds, expected at least {holds}")
     curves = []
-    for edge in edges[-holds:]:
+    for edge in edges:
         final = value_at(time, vout, edge + late)
         inside = (time >= edge) & (time <= edge + late)
-        if np.min(ready[inside]) < threshold:
-            raise DatasheetError(f"{path}: ready is low in the hold at {edge:.4g} s")
         curves.append({
             "edge": edge,
             "elapsed": time[inside] - edge,
@@ -335,13 +331,11 @@ def loop_plot(run, config, target):
 
 def spice_lines(text):
     """Lines of a SPICE file with continuations joined and comments dropped."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line)
-    return lines
+    try:
+        lines = spiceio.logical_lines(text)
+    except spiceio.SpiceRunError as error:
+        raise DatasheetError(str(error)) from error
+    return [line for _, line in lines if line.strip() and not line.lstrip().startswith("*")]
 
 
 def instances(text):
