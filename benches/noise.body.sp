@@ -34,13 +34,16 @@ escale scaled 0 x 0 -1
 esample sample scaled vb 0 1
 
 * DC paths
-* The bootstrap capacitors are open at DC, so each boosted gate is held at its on value
-* through 100 Mohm. The servo holds X so that vout sits at 0.8 V in hold. All three are
-* bench elements, and the estimate leaves their noise out.
+* The bootstrap capacitors are open at DC, so the closed switch's boosted gate is driven at its
+* on value through a 1 ohm holder that its own phase closes, as in the loop testbench. Through
+* 100 Mohm the flip switch's gate found a second operating point at fs, 1.62 V and 105 C, with
+* the switch nearly off and 602 uV of hold noise in slow mode. The servo holds X so that vout
+* sits at 0.8 V in hold. All of these are bench elements, and the estimate leaves their noise out.
 bsample gsample 0 v = v(vin) + v(vdd)
-rsample gsample xsample.gate 100meg
+ssample gsample xsample.gate p1 0 holder
 bflip gflip 0 v = v(vout) + v(vdd)
-rflip gflip xflip.gate 100meg
+sflip gflip xflip.gate p2 0 holder
+.model holder sw vt={vdd/2} vh=0 ron=1 roff=1e12
 bservo servo 0 v = v(vcmf) + v(vout) - 0.8
 rservo servo x 1g
 

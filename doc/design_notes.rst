@@ -220,3 +220,8 @@ The top level is now split: ``ibahold_core`` holds the analog blocks with ``fast
 The first warm-up started in hold, and one of four mismatch samples of ``offset`` read 3.33 mV against 2.71 to 2.72 mV for the others. ngspice's operating point had failed for that sample (gmin and source stepping both failed), and its pseudo-transient start left vcmf 37 mV low, which the 4 us filter had not recovered from when the record started. The prologue had hidden this, because the filter is bypassed while ``ready`` is low. The warm-up now starts in track, as the testbenches did before the logic was added, and six samples then read 2.708 to 2.723 mV (``signoff sim`` of ``offset`` at tt with six samples).
 
 At tt the core testbenches give ``function`` 2.97 mV with memory 0.029 mV, ``settle_fast`` 0.102 mV, ``settle_slow`` 0.080 mV, ``droop`` 0.104 mV and ``model_fast`` agreement 0.016 mV (``signoff sim`` at tt on the extracted OTA and switch). With the logic and the prologue, ``settle_fast`` at tt had read 0.095 mV and ``model_fast`` 0.019 mV (``signoff sim`` of each). ``function``, ``settle_fast``, ``settle_slow``, ``droop`` and ``phases`` at tt took 2 min 22 s together, on five cores.
+
+Noise testbench at the fs crossing
+----------------------------------
+
+The first CI run with the analog core (commit d7b6359) gave ``model_slow`` at fs_hot a noise estimate of 611 uV, with 602 uV from the hold loop and 261 uV each from two devices of the flip switch. The noise testbench held each boosted gate at its on value through 100 Mohm, and at fs, 1.62 V and 105 C the flip switch's gate found the same second operating point that the loop testbench had found there, with the switch nearly off. The noise testbench now drives the closed switch's gate through the loop testbench's 1 ohm holder, closed by the switch's own phase. ``noise_slow`` at fs_hot and 105 C then reads 159.1 uV, and at tt 168.6 uV as before (``signoff sim`` of ``noise_fast`` and ``noise_slow`` at fs_hot and tt).

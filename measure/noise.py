@@ -14,7 +14,7 @@ from measure import MeasureError
 SPECTRUM_PLOT = "Noise Spectral Density Curves"
 
 # bench elements that only set the operating point
-BENCH_ONLY = ("rsample", "rflip", "rservo")
+BENCH_ONLY = ("ssample", "sflip", "rservo")
 
 # sources whose low-frequency noise the auto-zero stores in track and finds again in hold
 STORED = ("xota.", "xbias.", "xsampler.xrf", "rvcm", "rspeed", "rsupply")
