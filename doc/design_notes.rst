@@ -225,3 +225,8 @@ Noise testbench at the fs crossing
 ----------------------------------
 
 The first CI run with the analog core (commit d7b6359) gave ``model_slow`` at fs_hot a noise estimate of 611 uV, with 602 uV from the hold loop and 261 uV each from two devices of the flip switch. The noise testbench held each boosted gate at its on value through 100 Mohm, and at fs, 1.62 V and 105 C the flip switch's gate found the same second operating point that the loop testbench had found there, with the switch nearly off. The noise testbench now drives the closed switch's gate through the loop testbench's 1 ohm holder, closed by the switch's own phase. ``noise_slow`` at fs_hot and 105 C then reads 159.1 uV, and at tt 168.6 uV as before (``signoff sim`` of ``noise_fast`` and ``noise_slow`` at fs_hot and tt).
+
+Model agreement at the fs crossing
+----------------------------------
+
+In the CI run on commit d7b6359, ``model_fast`` agreed with the analog core within 0.016 to 0.040 mV at the five corners of the specification, but within 0.152 mV at fs_hot (fs process, resistors and capacitors high, 1.62 V, 105 C), still inside the 0.25 mV of the row. The difference is at the top of the range: at 1.2 V the circuit's held error is 1.516 mV and the model's 1.364 mV, while from 0.4 to 0.9 V the two stay within 0.015 mV. At 1.62 V a 1.2 V output leaves the OTA's output stage 0.42 V of headroom, so its gain falls there, and the model takes the OTA's gain at 0.8 V only. A gain taken at each level would follow this; it has not been tried.
