@@ -3,17 +3,89 @@
 ibahold datasheet
 =================
 
-ibahold is a single-ended, bootstrapped track-and-hold for SKY130. You drive it with a 0.4 to 1.2 V signal, a 0.6 V common mode and a clock, and it holds the sampled input on its output for a 10-bit ADC whose sampling capacitor is about 1 pF. The ``speed`` pin selects 5 MS/s or a 1 MS/s low-power mode.
+ibahold is a single-ended, bootstrapped track-and-hold for SKY130. You drive it with a 0.4 to 1.2 V signal, a 0.6 V common mode and a clock, and it holds the sampled input on its output for a 10-bit ADC whose sampling capacitor is about 1 pF. The ``speed`` pin selects 5 MS/s or a 1 MS/s low-power mode, and a small control block tells you with ``ready`` which samples you may use.
 
 Operation
 ---------
 
-While ``clk`` is high the circuit tracks. The input is connected to the bottom plate of the 2 pF sampling capacitor through a boosted switch, and the OTA is closed in unity gain through the auto-zero switch, so the capacitor stores the input less the OTA's offset. When ``clk`` falls, the auto-zero switch opens first, then the sampling switch, and after a non-overlap of 0.5 to 3 ns a second boosted switch connects the bottom plate to the output. The output then settles to the input within 80 ns at 5 MS/s, or 400 ns at 1 MS/s.
+While ``clk`` is high the circuit tracks. The input is connected to the bottom plate of the 2 pF sampling capacitor through a boosted switch, and the OTA is closed in unity gain through the auto-zero switch, so the capacitor stores the input less the OTA's offset. When ``clk`` falls, the auto-zero switch opens first, then the sampling switch, and a second boosted switch connects the bottom plate to the output. The output then settles to the input, and your ADC samples it before ``clk`` rises again.
 
-You can change ``speed`` at any time. The bias current of the OTA follows within about 2 us, so the first samples after a change to 5 MS/s are not valid until then. The control logic that will mark them is not built yet.
+In normal operation ``rst_n`` and ``ready`` are high and ``speed`` stays where you set it. Use a sample only if ``ready`` was high at the falling ``clk`` edge that started its hold.
 
-Conditions
-----------
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - vin
+     - input
+     - Signal, 0.4 to 1.2 V
+   * - vcm
+     - input
+     - Common mode, 0.6 V, filtered on chip by 200 kohm and 20 pF
+   * - clk
+     - input
+     - High is track, and the falling edge starts the hold
+   * - speed
+     - input
+     - High selects 5 MS/s, low 1 MS/s. It passes a two-flop synchronizer clocked by the rising ``clk`` edge, so it may change at any time
+   * - rst_n
+     - input
+     - Asynchronous reset, active low. It sets slow mode and pulls ``ready`` low
+   * - vout
+     - output
+     - Held value, into the 1 pF sampling capacitor of the ADC
+   * - ready
+     - output
+     - High when a sample may be used
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Track
+     - ``clk`` high
+   * - Sample rate
+     - 5 MS/s with ``speed`` high, 1 MS/s with ``speed`` low
+   * - Output settled to 0.5 mV
+     - 80 ns after the ``clk`` fall at 5 MS/s, 400 ns at 1 MS/s
+   * - Non-overlap of the sampling and output switches
+     - 0.5 to 3 ns
+   * - Mode register update
+     - At the rising ``clk`` edge (start of track), the third after ``speed`` changes
+   * - ``ready`` low
+     - For 32 samples after ``rst_n`` rises or the mode register changes, and from the second rising edge after ``speed`` changes until the mode register takes it
+   * - Clock after raising ``speed``
+     - Keep the 1 MS/s clock for three more samples, then change to 5 MS/s
+   * - Clock after lowering ``speed``
+     - You may change to 1 MS/s at once
+   * - ``rst_n`` at power-up
+     - Hold low while the supply ramps, and release while ``clk`` is low
+
+You must keep the slow clock for three samples after raising ``speed`` because the mode register takes the change only at the third rising edge, and ``ready`` falls only at the second. A hold clocked at 5 MS/s before then would run on the slow-mode bias and could still be released with ``ready`` high. A change to slow mode has no such window, because a fast-mode sample taken at 1 MS/s only has more time to settle.
+
+``rst_n`` reaches the registers without a synchronizer. Release it in the hold phase, well away from the rising ``clk`` edge, as every testbench does.
+
+Start-up and mode changes
+-------------------------
+
+After reset the IP is in slow mode. If ``speed`` is high, the mode register changes at the third rising edge, and ``ready`` rises 32 samples later. The OTA bias settles well within that count. The rows startup, vcmf_ready, mode and mode_ready below check this sequence.
+
+While ``ready`` is low, a switch shorts the 200 kohm resistor of the vcm filter. The filter capacitor then follows ``vcm`` through your source alone, so it has charged by the time the first sample is released even if ``vcm`` comes up with the supply. When ``ready`` rises the filter is restored, and the held value may move by about 0.1 mV.
+
+Operating conditions
+--------------------
 
 .. list-table::
    :header-rows: 1
@@ -54,12 +126,12 @@ Conditions
      - 105
      - high
 
-Every testbench drives ``vin`` through 200 ohm and 1 pF, ``vcm`` through 1 kohm, ``clk`` through 100 ohm with 0.5 ns edges, ``speed`` through 1 kohm, and ``vdd`` through 1 ohm, and loads ``vout`` with 1 pF.
+Every testbench drives ``vin`` through 200 ohm and 1 pF, ``vcm`` through 1 kohm, ``clk`` through 100 ohm with 0.5 ns edges, ``speed`` and ``rst_n`` through 1 kohm, and ``vdd`` through 1 ohm, and loads ``vout`` with 1 pF. The corner fs_hot is the fs process with resistors and capacitors high at 1.62 V and 105 C, the crossing where the input pair had the least headroom.
 
 Characteristics
 ---------------
 
-The table gives the figure of each row at each corner. Offset is the mean plus or minus three sigma of 30 mismatch samples at tt. Droop is specified at ff_hot and supply current at tt only.
+The table gives the figure of each row at each corner, and the testbench that made it. The results of a testbench at a corner are in ``spec/TESTBENCH/CORNER`` of the run's output folder, with any fixed setting added to the corner (``tt_temp_105``). Offset is the mean plus or minus three sigma of 30 mismatch samples at tt. Droop is specified at ff_hot and supply current at tt only. The logic rows stand in the tt column, although no transistor corner bears on a logic simulation, and the flow times the routed netlist at its own slow and fast corners.
 
 .. list-table::
    :header-rows: 1
@@ -73,46 +145,51 @@ The table gives the figure of each row at each corner. Offset is the mean plus o
      - ff_cold
      - ff_hot
      - fs_hot
+     - Testbench
      - Source
    * - function_tt
      - <= 12
      - mV
-     - 2.972
-     - 
-     - 
-     - 
-     - 
-     - 
+     - 2.965
+     -
+     -
+     -
+     -
+     -
+     - function
      - extracted bootswitch and ota, other blocks schematic
    * - function
      - <= 12
      - mV
-     - 2.972
-     - 1.995
-     - 2.11
-     - 4.063
-     - 4.053
+     - 2.965
+     - 1.993
+     - 2.104
+     - 4.049
+     - 4.015
      - 2.03
+     - function
      - extracted bootswitch and ota, other blocks schematic
    * - settle_fast
      - <= 0.5
      - mV
-     - 0.1003
-     - 0.1242
-     - 0.1374
-     - 0.06912
-     - 0.1135
-     - 0.2413
+     - 0.1023
+     - 0.1255
+     - 0.1408
+     - 0.07041
+     - 0.1169
+     - 0.2473
+     - settle_fast
      - extracted bootswitch and ota, other blocks schematic
    * - settle_slow
      - <= 0.5
      - mV
-     - 0.07834
-     - 0.1115
-     - 0.1215
-     - 0.04727
-     - 0.07695
-     - 0.1331
+     - 0.08006
+     - 0.1131
+     - 0.1239
+     - 0.04919
+     - 0.07951
+     - 0.136
+     - settle_slow
      - extracted bootswitch and ota, other blocks schematic
    * - pm_hold_fast
      - >= 55
@@ -123,6 +200,7 @@ The table gives the figure of each row at each corner. Offset is the mean plus o
      - 77.32
      - 71.76
      - 76.01
+     - loop_fast
      - extracted bootswitch and ota, other blocks schematic
    * - pm_hold_slow
      - >= 55
@@ -133,6 +211,7 @@ The table gives the figure of each row at each corner. Offset is the mean plus o
      - 76.69
      - 70.18
      - 71.03
+     - loop_slow
      - extracted bootswitch and ota, other blocks schematic
    * - pm_track_fast
      - >= 45
@@ -143,6 +222,7 @@ The table gives the figure of each row at each corner. Offset is the mean plus o
      - 67.15
      - 60.33
      - 63.68
+     - loop_fast
      - extracted bootswitch and ota, other blocks schematic
    * - pm_track_slow
      - >= 45
@@ -153,66 +233,216 @@ The table gives the figure of each row at each corner. Offset is the mean plus o
      - 69.9
      - 61.75
      - 62.76
+     - loop_slow
      - extracted bootswitch and ota, other blocks schematic
    * - startup
      - <= 5
      - us
-     - 0
-     - 1.792
-     - 0
-     - 0
-     - 0
-     - 0
+     - 1.2
+     - 2
+     - 1.2
+     - 1.2
+     - 1.4
+     - 1.4
+     - startup
      - extracted bootswitch and ota, other blocks schematic
    * - offset
      - >= -12 and <= 12
      - mV
-     - 2.7 to 2.751
-     - 
-     - 
-     - 
-     - 
-     - 
+     - 2.694 to 2.755
+     -
+     -
+     -
+     -
+     -
+     - offset
      - extracted bootswitch and ota, other blocks schematic
    * - droop
      - <= 0.25
      - mV
-     - 
-     - 
-     - 
-     - 
-     - 0.1224
-     - 
+     -
+     -
+     -
+     -
+     - 0.1227
+     -
+     - droop
      - extracted bootswitch and ota, other blocks schematic
    * - supply_fast
      - <= 0.7
      - mA
-     - 0.4596
-     - 
-     - 
-     - 
-     - 
-     - 
+     - 0.4595
+     -
+     -
+     -
+     -
+     -
+     - supply_fast
      - extracted bootswitch and ota, other blocks schematic
    * - supply_slow
      - <= 0.16
      - mA
-     - 0.1054
-     - 
-     - 
-     - 
-     - 
-     - 
+     - 0.1055
+     -
+     -
+     -
+     -
+     -
+     - supply_slow
      - extracted bootswitch and ota, other blocks schematic
+   * - noise_fast
+     - <= 120
+     - uV
+     - 169.2
+     -
+     - 161.5
+     -
+     - 177.5
+     -
+     - model_fast
+     - behavioural model, parameters from block simulations of extracted bootswitch and ota, other blocks schematic
+   * - noise_slow
+     - <= 120
+     - uV
+     - 168.6
+     -
+     - 160.3
+     -
+     - 177.9
+     -
+     - model_slow
+     - behavioural model, parameters from block simulations of extracted bootswitch and ota, other blocks schematic
+   * - model_fast
+     - <= 0.25
+     - mV
+     - 0.01599
+     - 0.03644
+     - 0.02043
+     - 0.02952
+     - 0.04014
+     - 0.152
+     - model_fast
+     - behavioural model, parameters from block simulations of extracted bootswitch and ota, other blocks schematic
+   * - model_slow
+     - <= 0.25
+     - mV
+     - 0.02486
+     - 0.04489
+     - 0.04057
+     - 0.03004
+     - 0.04335
+     - 0.04508
+     - model_slow
+     - behavioural model, parameters from block simulations of extracted bootswitch and ota, other blocks schematic
+   * - sfdr
+     - >= 66
+     - dBc
+     - 89.03
+     - 84.43
+     - 82.25
+     - 94.62
+     - 89.44
+     - 83.2
+     - model_fast
+     - behavioural model, parameters from block simulations of extracted bootswitch and ota, other blocks schematic
+   * - ctrl_bench
+     - <= 0
+     -
+     - 0
+     -
+     -
+     -
+     -
+     -
+     - ctrl_bench
+     - RTL (Verilator)
+   * - ctrl_reset
+     - <= 0
+     -
+     - 0
+     -
+     -
+     -
+     -
+     -
+     - ctrl_reset
+     - RTL (Icarus)
+   * - ctrl_setup_slack
+     - >= 0
+     - ns
+     - 9.377
+     -
+     -
+     -
+     -
+     -
+     - ctrl_flow
+     - routed netlist (OpenROAD)
+   * - ctrl_hold_slack
+     - >= 0
+     - ns
+     - 0.202
+     -
+     -
+     -
+     -
+     -
+     - ctrl_flow
+     - routed netlist (OpenROAD)
+   * - ctrl_route
+     - <= 0
+     -
+     - 0
+     -
+     -
+     -
+     -
+     -
+     - ctrl_flow
+     - routed netlist (OpenROAD)
    * - memory
      - <= 0.1
      - mV
-     - 0.02763
-     - 0.03542
-     - 0.03745
+     - 0.02856
+     - 0.03605
+     - 0.03885
      - 0.01944
-     - 0.02735
-     - 0.07198
+     - 0.02873
+     - 0.072
+     - function
+     - extracted bootswitch and ota, other blocks schematic
+   * - vcmf_ready
+     - <= 1
+     - mV
+     - 0.01043
+     - 0.01409
+     - 0.01286
+     - 0.009406
+     - 0.009548
+     - 0.007445
+     - startup
+     - extracted bootswitch and ota, other blocks schematic
+   * - mode
+     - <= 6.4
+     - us
+     - 3.078
+     - 3.078
+     - 3.078
+     - 3.078
+     - 3.078
+     - 3.678
+     - mode
+     - extracted bootswitch and ota, other blocks schematic
+   * - mode_ready
+     - <= 0
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - mode
      - extracted bootswitch and ota, other blocks schematic
    * - phase_nonoverlap
      - >= 0.5
@@ -223,6 +453,7 @@ The table gives the figure of each row at each corner. Offset is the mean plus o
      - 0.7531
      - 0.8775
      - 1.358
+     - phases
      - extracted bootswitch and ota, other blocks schematic
    * - phase_nonoverlap_max
      - <= 3
@@ -233,6 +464,7 @@ The table gives the figure of each row at each corner. Offset is the mean plus o
      - 0.7901
      - 0.9783
      - 1.54
+     - phases
      - extracted bootswitch and ota, other blocks schematic
    * - phase_p1e_lead
      - >= 0.3
@@ -243,57 +475,83 @@ The table gives the figure of each row at each corner. Offset is the mean plus o
      - 0.5283
      - 0.6567
      - 1.017
+     - phases
      - extracted bootswitch and ota, other blocks schematic
    * - noise_estimate_fast
      - <= 120
      - uV
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 
+     - 169.2
+     -
+     - 161.5
+     -
+     - 177.5
+     -
+     - noise_fast
      - extracted bootswitch and ota, other blocks schematic
    * - noise_estimate_slow
      - <= 120
      - uV
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 
+     - 168.6
+     -
+     - 160.3
+     -
+     - 177.9
+     -
+     - noise_slow
      - extracted bootswitch and ota, other blocks schematic
    * - settle_fast_fs_hot
      - <= 0.5
      - mV
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 
+     -
+     -
+     -
+     -
+     -
+     - 0.1399 to 0.2473
+     - settle_fast
      - extracted bootswitch and ota, other blocks schematic
 
-Run: ``signoff run signoff/ibahold.toml, commit 34cf181``.
+Run: ``signoff run signoff/ibahold.toml`` on commit e626dba.
 
-The OTA and the boosted switch are simulated from their extracted layouts (the Source column names what each row read). The phase generator, the sampling network and the bias are schematics with junction areas on every device and estimated wire capacitance on the longer nets. The corner fs_hot is the fs process with resistors and capacitors high at 1.62 V and 105 C, the crossing where the input pair had the least headroom.
-
-Curves
-------
-
-.. image:: loop_gain_tt.png
-
-.. image:: held_error_tt.png
+The Source column names what each row was computed from. Transistor rows use the extracted layouts of the OTA and the boosted switch, and the schematics of the other blocks, with junction areas on every device and estimated wire capacitance on the longer nets. The control logic is simulated as transistors of its synthesized netlist in the testbenches in which it acts (``mode``, ``startup``, ``supply_fast`` and ``supply_slow``). The others run the analog core with its ``fast`` and ``ready`` inputs driven as the logic drives them, each through 1 kohm. Rows of the model testbenches come from the behavioural model, whose parameters are taken from block simulations at the same corner. Its rows model_fast and model_slow compare it with the whole circuit at nine input levels.
 
 Noise
 -----
 
-The noise rows of the specification come from the behavioural model, which is not built yet. ngspice has no periodic noise analysis, so any noise figure of this circuit is an estimate from ``.noise`` and kT/C. The transistor-level estimate (rows noise_estimate_fast and noise_estimate_slow) adds the output noise of the hold loop to the sampled noise of the track loop, with the auto-zeroed low-frequency noise weighted for correlated double sampling. It is above the specification's 120 uV.
+ngspice has no periodic noise analysis, so every noise figure of this circuit is an estimate from ``.noise`` and kT/C. It adds the output noise of the hold loop to the sampled noise of the track loop, with the low-frequency noise that the auto-zero stores weighted for correlated double sampling.
+
+The specification states noise at 105 C. The model testbenches therefore take noise_uv at 105 C at tt, ss_hot and ff_hot (rows noise_fast and noise_slow), and so do the noise testbenches (rows noise_estimate_fast and noise_estimate_slow). At ss_cold and ff_cold the model testbenches print noise_uv at their own temperature, which no row judges. The estimate is above the specification's 120 uV.
+
+.. figure:: noise_tt.png
+
+   The ten largest contributions by device, fast mode, tt and 105 C (``spec/noise_fast/tt_temp_105`` of ``signoff run signoff/ibahold.toml`` on commit e626dba). The fingers of a device of the extracted OTA share their nets and are summed, with their count in parentheses.
+
+Curves
+------
+
+.. figure:: held_error_tt.png
+
+   Held value less input in both modes at tt, for the holds released with ``ready`` high (``spec/function/tt`` of ``signoff run signoff/ibahold.toml`` on commit e626dba).
+
+.. figure:: settle_tt.png
+
+   Output through the two judged holds of a full-scale step at 5 MS/s and tt, and its distance from the value 2 us into the same hold (``spec/settle_fast/tt`` of ``signoff run signoff/ibahold.toml`` on commit e626dba).
+
+.. figure:: loop_gain_tt.png
+
+   Loop gain of the OTA in track and in hold at tt, fast mode (``spec/loop_fast/tt`` of ``signoff run signoff/ibahold.toml`` on commit e626dba).
+
+.. figure:: spectrum_tt.png
+
+   Spectrum of 4096 samples of a full-scale sine near Nyquist, from the behavioural model with the parameters in ``spec/model_fast/tt`` of ``signoff run signoff/ibahold.toml`` on commit e626dba.
 
 Layout
 ------
 
-.. image:: layout_ota.png
+.. figure:: layout_ota.png
 
-.. image:: layout_bootswitch.png
+   OTA as drawn by ``layout/core.tcl``, picture from ``make layout-png``.
+
+.. figure:: layout_bootswitch.png
+
+   Boosted switch as drawn by ``layout/core.tcl``, picture from ``make layout-png``.
