@@ -42,10 +42,10 @@ tt: build
 # at most 300 evaluations; the guard keeps every row that the start point meets met
 EVALUATIONS ?= 300
 size:
-	set -o pipefail; $(PYTHON) -m sizing --corners tt ss_cold ss_hot ff_cold ff_hot --modes fast slow --evaluations $(EVALUATIONS) --jobs 10 --guard --write 2>&1 | tee sizing/size.log
+	set -o pipefail; $(PYTHON) -m sizing --corners tt ss_cold ss_hot ff_cold ff_hot --modes fast slow --evaluations $(EVALUATIONS) --jobs 8 --guard --write 2>&1 | tee sizing/size.log
 
 corners-log:
-	set -o pipefail; $(PYTHON) -m sizing --corners tt ss_cold ss_hot ff_cold ff_hot --modes fast slow --evaluations 1 --jobs 10 2>&1 | tee sizing/corners.log
+	set -o pipefail; $(PYTHON) -m sizing --corners tt ss_cold ss_hot ff_cold ff_hot --modes fast slow --evaluations 1 --jobs 8 2>&1 | tee sizing/corners.log
 
 datasheet:
 	$(PYTHON) tools/datasheet.py

@@ -14,7 +14,6 @@ vclk clks clkp pwl(0 0 0.5n {vdd} 100n {vdd} 100.5n 0 700n 0 700.5n {vdd} 800n {
 rclk clks clk 100
 cload vout 0 1p
 
-xdut vdd 0 vin vcm clk fast ready vout ibahold_core
 .include benches/warmup.sp
 .include benches/core.sp
 

@@ -19,8 +19,6 @@ vhalf half 0 {vdd/2}
 .param fast=1
 .include benches/core.sp
 
-xdut vdd 0 vin vcm clk fast ready vout ibahold_core
-
 .include spice/ibahold_core.spice
 
 .options reltol=1e-4 method=gear

@@ -10,11 +10,7 @@ vvcm vcms 0 0.6
 rvcm vcms vcm 1k
 vclk clks clkp pulse(0 {vdd} {t0} 0.5n 0.5n {period/2-0.5n} {period})
 rclk clks clk 100
-vspeed speeds 0 {fast*vdd}
-rspeed speeds speed 1k
 cload vout 0 1p
-
-xdut vdd 0 vin vcm clk speed vout rst_n ready ibahold
 
 .options reltol=1e-4 method=gear
 .csparam stop={t0+12*period}

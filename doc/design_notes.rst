@@ -215,7 +215,7 @@ Analog core for the testbenches in which the logic does not act
 
 With the logic as transistors and the reset prologue in every transient testbench, the one clean-clone ``.ci/run`` on commit 41489cf did not finish ``signoff run signoff/ibahold.toml`` in two hours on 8 cores. Scratch copies of the ``settle_fast`` deck at tt (eight ngspice runs at once, one thread each) showed where the time goes: the whole deck took 515 s, its 7.4 us prologue alone 463 s, and the same prologue with the logic replaced by two sources 50 s. The logic hardly changes the number of time points (44 000 against 42 000 accepted in the prologue), but its 36 cells add about 450 transistors to the matrix, so each point costs about nine times as much. A ``reltol`` of 1e-4 instead of 1e-5 saved 21 percent and trapezoidal integration 4 percent, and neither was kept.
 
-The top level is now split: ``ibahold_core`` holds the analog blocks with ``fast`` and ``ready`` as inputs, and ``ibahold`` is the control logic and the core. The logic acts as transistors in the testbenches in which it does something: ``mode`` (the slow to fast change, with ``ready`` judged against the held error), ``startup`` (reset, ``ready`` and the filter bypass) and the two supply testbenches, whose current includes the logic's. The other transient testbenches (``function``, ``settle_fast``, ``settle_slow``, ``offset``, ``droop``, ``phases``, the model's nine-level record and the sizing tool's settling and memory runs) drive the core's ``fast`` and ``ready`` through 1 kohm. In ``function`` the two follow the logic's sequence for its mode change (``ready`` falls at the second rising edge after ``speed``, ``fast`` rises at the third, and ``ready`` rises 32 edges later), written by the stimulus script from the logic's description. Instead of the prologue these testbenches start with five samples at 5 MS/s (``benches/warmup.sp``).
+The top level is now split: ``ibahold_core`` holds the analog blocks with ``fast`` and ``ready`` as inputs, and ``ibahold`` is the control logic and the core. The logic acts as transistors in the testbenches in which it does something: ``mode`` (the slow to fast change, with ``ready`` judged against the held error), ``startup`` (reset, ``ready`` and the filter bypass) and the two supply testbenches, whose current includes the logic's. The other transient testbenches (``function``, ``settle_fast``, ``settle_slow``, ``offset``, ``droop``, ``phases``, the model's nine-level record and the sizing tool's settling and memory runs) drive the core's ``fast`` and ``ready`` through 1 kohm. In ``function`` the two follow the logic's sequence for its mode change (``ready`` falls at the second rising edge after ``speed``, ``fast`` rises at the third, and ``ready`` rises 32 edges later), written by the stimulus script from the logic's description. Instead of the prologue these testbenches start with five samples at 5 MS/s (``benches/warmup.sp``). The sizing tool's runs use the core as well, its supply run included, since the logic sets no size; one evaluation over the five corners and both modes now takes 53 s on 8 cores (``sizing/corners.log``). A first cut of that change dropped the tool's skip of the runs' first samples, so its memory figure compared X at two clock falls of the warm-up and read 13 to 63 mV in slow mode; the tool now skips the warm-up as it skipped the prologue.
 
 The first warm-up started in hold, and one of four mismatch samples of ``offset`` read 3.33 mV against 2.71 to 2.72 mV for the others. ngspice's operating point had failed for that sample (gmin and source stepping both failed), and its pseudo-transient start left vcmf 37 mV low, which the 4 us filter had not recovered from when the record started. The prologue had hidden this, because the filter is bypassed while ``ready`` is low. The warm-up now starts in track, as the testbenches did before the logic was added, and six samples then read 2.708 to 2.723 mV (``signoff sim`` of ``offset`` at tt with six samples).
 

@@ -124,12 +124,13 @@ def track_offset(columns, path, edge, before):
     return value_at(time, difference, instant)
 
 
-def track_memory(path, first=2, second=4):
-    """Difference of X at two falls of p1e (counted from 1) of a record with x, p1e and vdd."""
+def track_memory(path, first=2, second=4, skip=0.0):
+    """Difference of X at two falls of p1e after `skip` seconds (counted from 1) of a record with x, p1e and vdd."""
     _, columns = read_wrdata(path)
     time = column(columns, "time", path)
     threshold = 0.5 * float(np.max(column(columns, "vdd", path)))
     falls = crossings(time, column(columns, "p1e", path), threshold, falling=True)
+    falls = falls[falls > skip]
     if falls.size < max(first, second):
         raise MeasureError(f"{path}: p1e falls {falls.size} times, expected at least {max(first, second)}")
     x = column(columns, "x", path)

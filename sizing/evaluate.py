@@ -1,6 +1,7 @@
 """One evaluation of a candidate over corners and modes"""
 
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,9 +18,8 @@ LOOP_BODY = ROOT / "benches" / "loop.body.sp"
 SETTLE_BODY = ROOT / "benches" / "settle.body.sp"
 SUPPLY_BODY = ROOT / "benches" / "supply.body.sp"
 NOISE_BODY = ROOT / "benches" / "noise.body.sp"
-PROLOGUE = ROOT / "benches" / "prologue.sp"
-CORE = (ROOT / "benches" / "warmup.sp", ROOT / "benches" / "core.sp")
-CONTROL = ROOT / "build" / "ctrl" / "ibahold_ctrl.spice"
+WARMUP = ROOT / "benches" / "warmup.sp"
+CORE = (WARMUP, ROOT / "benches" / "core.sp")
 FINISH = ".control\necho sizing_run_complete\n.endc\n"
 
 MODES = {
@@ -42,11 +42,21 @@ TARGETS = {
 
 
 def netlists(cells):
-    """The top level, the analog core, the candidate's blocks and the control logic's gate-level netlist."""
-    if not CONTROL.is_file():
-        raise design.DesignError(f"missing {CONTROL}; run make build first")
-    tops = [(design.SPICE / name).read_text() for name in ("ibahold.spice", "ibahold_core.spice")]
-    return "\n".join(tops + [cells[name] for name in design.LEAVES] + [CONTROL.read_text()])
+    """The analog core and the candidate's blocks.
+
+    The sizing runs use the analog core with its fast and ready pins driven by the bench, since
+    the control logic sets no size and does not act in them.
+    """
+    top = (design.SPICE / "ibahold_core.spice").read_text()
+    return "\n".join([top] + [cells[name] for name in design.LEAVES])
+
+
+def warmup_seconds():
+    """Length of the warm-up that the analog core's transient benches start with."""
+    found = re.search(r"^\.param t0=([0-9.]+)u\s*$", WARMUP.read_text(), re.M)
+    if not found:
+        raise design.DesignError(f"{WARMUP}: no '.param t0=...u' line")
+    return float(found.group(1)) * 1e-6
 
 
 def parameters(mode):
@@ -57,8 +67,8 @@ def parameters(mode):
 def bench_deck(title, header, mode, body, start=()):
     """A deck that includes a bench body unchanged, after the candidate's netlists in cells.spice.
 
-    start holds the files of sources that the body's top level needs: the reset prologue for the
-    whole circuit, or the warm-up and the control pins for the analog core.
+    start holds the files that the body needs before it: the warm-up and the analog core with its
+    control pins.
     """
     first = "".join(f".include {path}\n" for path in start)
     return f"{title}\n{header}{parameters(mode)}.include cells.spice\n{first}.include {body}\n{FINISH}.end\n"
@@ -111,11 +121,11 @@ def run_settle(folder, header, cells, mode):
 def run_memory(folder, header, cells, mode):
     run_bench(folder, "memory", f"Track memory, {mode} mode", header, cells, mode, BENCHES / "memory.body.sp",
               start=CORE)
-    return {"memory_mv": abs(track_memory(Path(folder) / "memory.dat")) * 1e3}
+    return {"memory_mv": abs(track_memory(Path(folder) / "memory.dat", skip=warmup_seconds())) * 1e3}
 
 
 def run_supply(folder, header, cells, mode):
-    run_bench(folder, "supply", f"Supply current, {mode} mode", header, cells, mode, SUPPLY_BODY, start=(PROLOGUE,))
+    run_bench(folder, "supply", f"Supply current, {mode} mode", header, cells, mode, SUPPLY_BODY, start=CORE)
     return {"idd_ma": supply_current(Path(folder) / "supply.dat", MODES[mode]["period_ns"], 10) * 1e3}
 
 

@@ -94,3 +94,12 @@ def test_final_table_shows_every_specification_at_every_corner_and_mode():
     assert set(rows) == {spec for spec, _, _ in items}
     assert all(float(value) > 0 for value in rows["pm_track_low"])
     assert rows["supply"][2:] == ["-", "-"]
+
+
+def test_warmup_length_is_read_from_its_deck(tmp_path, monkeypatch):
+    assert evaluate.warmup_seconds() == pytest.approx(1e-6)
+    garbled = tmp_path / "warmup.sp"
+    garbled.write_text("* Clock warm-up\n.param t0=1\n")
+    monkeypatch.setattr(evaluate, "WARMUP", garbled)
+    with pytest.raises(ValueError, match="t0"):
+        evaluate.warmup_seconds()

@@ -187,6 +187,10 @@ def test_track_memory_reads_x_at_the_falls_of_p1e(tmp_path):
     assert track_memory(path) == pytest.approx(-2e-4, abs=1e-9)
     with pytest.raises(MeasureError, match="falls 4 times"):
         track_memory(path, 2, 5)
+    print("falls in the warm-up before `skip` are not counted")
+    assert track_memory(path, 1, 2, skip=250e-9) == pytest.approx(-1e-4, abs=1e-9)
+    with pytest.raises(MeasureError, match="falls 3 times"):
+        track_memory(path, skip=250e-9)
 
 
 def test_settle_within_an_absolute_band():
