@@ -44,7 +44,7 @@ The first line installs the Python packages and runs the whole circuit at the ty
 
 ## Results
 
-The figures below come from the `signoff run signoff/ibahold.toml` inside one `.ci/run` on a clean clone of commit e626dba, which passed in 2438 s on 8 cores (SIGNOFF OPEN: every miss is a pending row). The OTA and the boosted switch are simulated from their extracted layouts (the switch in both of its places), the phase generator, the sampling network and the bias from their schematics, and the control logic as transistors of its synthesized netlist in the `mode`, `startup` and supply testbenches. The worst of the six corners is given (the five of the specification and fs_hot, the fs process with resistors and capacitors high at 1.62 V and 105 C). `doc/datasheet.rst` gives every row at every corner from the same run.
+The figures below come from the `signoff run signoff/ibahold.toml` inside one `.ci/run` on a clean clone of commit 07bb857, which passed in 2494 s on 8 cores (SIGNOFF OPEN: every miss is a pending row). The OTA and the boosted switch are simulated from their extracted layouts (the switch in both of its places), the phase generator, the sampling network and the bias from their schematics, and the control logic as transistors of its synthesized netlist in the `mode`, `startup` and supply testbenches. The worst of the six corners is given (the five of the specification and fs_hot, the fs process with resistors and capacitors high at 1.62 V and 105 C). `doc/datasheet.rst` gives every row at every corner from the same run.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
