@@ -215,18 +215,18 @@ Analog core for the testbenches in which the logic does not act
 
 With the logic as transistors and the reset prologue in every transient testbench, the one clean-clone ``.ci/run`` on commit 41489cf did not finish ``signoff run signoff/ibahold.toml`` in two hours on 8 cores. Scratch copies of the ``settle_fast`` deck at tt (eight ngspice runs at once, one thread each) showed where the time goes: the whole deck took 515 s, its 7.4 us prologue alone 463 s, and the same prologue with the logic replaced by two sources 50 s. The logic hardly changes the number of time points (44 000 against 42 000 accepted in the prologue), but its 36 cells add about 450 transistors to the matrix, so each point costs about nine times as much. A ``reltol`` of 1e-4 instead of 1e-5 saved 21 percent and trapezoidal integration 4 percent, and neither was kept.
 
-The top level is now split: ``ibahold_core`` holds the analog blocks with ``fast`` and ``ready`` as inputs, and ``ibahold`` is the control logic and the core. The logic acts as transistors in the testbenches in which it does something: ``mode`` (the slow to fast change, with ``ready`` judged against the held error), ``startup`` (reset, ``ready`` and the filter bypass) and the two supply testbenches, whose current includes the logic's. The other transient testbenches (``function``, ``settle_fast``, ``settle_slow``, ``offset``, ``droop``, ``phases``, the model's nine-level record and the sizing tool's settling and memory runs) drive the core's ``fast`` and ``ready`` through 1 kohm. In ``function`` the two follow the logic's sequence for its mode change (``ready`` falls at the second rising edge after ``speed``, ``fast`` rises at the third, and ``ready`` rises 32 edges later), written by the stimulus script from the logic's description. Instead of the prologue these testbenches start with five samples at 5 MS/s (``benches/warmup.sp``). The sizing tool's runs use the core as well, its supply run included, since the logic sets no size; one evaluation over the five corners and both modes now takes 53 s on 8 cores (``sizing/corners.log``). A first cut of that change dropped the tool's skip of the runs' first samples, so its memory figure compared X at two clock falls of the warm-up and read 13 to 63 mV in slow mode; the tool now skips the warm-up as it skipped the prologue.
+The top level is now split: ``ibahold_core`` holds the analog blocks with ``fast`` and ``ready`` as inputs, and ``ibahold`` is the control logic and the core. The logic acts as transistors in the testbenches in which it does something: ``mode`` (the slow to fast change, with ``ready`` judged against the held error), ``startup`` (reset, ``ready`` and the filter bypass) and the two supply testbenches, whose current includes the logic's. The other transient testbenches (``function``, ``settle_fast``, ``settle_slow``, ``offset``, ``droop``, ``phases``, the model's nine-level record and the sizing tool's settling and memory runs) drive the core's ``fast`` and ``ready`` through 1 kohm. In ``function`` the two follow the logic's sequence for its mode change (``ready`` falls at the second rising edge after ``speed``, ``fast`` rises at the third, and ``ready`` rises 32 edges later), written by the stimulus script from the logic's description. Instead of the prologue these testbenches start with five samples at 5 MS/s (``benches/warmup.sp``). The sizing tool's runs use the core as well, its supply run included, since the logic sets no size; one evaluation over the five corners and both modes now takes 53 s on 8 cores (``sizing/corners.log``). A first cut of that change dropped the tool's skip of the runs' first samples, so its memory figure compared X at two clock falls of the warm-up and read 13 to 63 mV in slow mode (one evaluation with the tool's schematic testbenches, not kept); the tool now skips the warm-up as it skipped the prologue.
 
-The first warm-up started in hold, and one of four mismatch samples of ``offset`` read 3.33 mV against 2.71 to 2.72 mV for the others. ngspice's operating point had failed for that sample (gmin and source stepping both failed), and its pseudo-transient start left vcmf 37 mV low, which the 4 us filter had not recovered from when the record started. The prologue had hidden this, because the filter is bypassed while ``ready`` is low. The warm-up now starts in track, as the testbenches did before the logic was added, and six samples then read 2.708 to 2.723 mV (``signoff sim`` of ``offset`` at tt with six samples).
+The first warm-up started in hold, and one of four mismatch samples of ``offset`` read 3.33 mV against 2.71 to 2.72 mV for the others. ngspice's operating point had failed for that sample (gmin and source stepping both failed), and its pseudo-transient start left vcmf 37 mV low, which the 4 us filter had not recovered from when the record started. The prologue had hidden this, because the filter is bypassed while ``ready`` is low. The warm-up now starts in track, as the testbenches did before the logic was added, and six samples then read 2.708 to 2.723 mV (``signoff sim`` of ``offset`` at tt with six samples, extracted OTA and switch).
 
 At tt the core testbenches give ``function`` 2.97 mV with memory 0.029 mV, ``settle_fast`` 0.102 mV, ``settle_slow`` 0.080 mV, ``droop`` 0.104 mV and ``model_fast`` agreement 0.016 mV (``signoff sim`` at tt on the extracted OTA and switch). With the logic and the prologue, ``settle_fast`` at tt had read 0.095 mV and ``model_fast`` 0.019 mV (``signoff sim`` of each). ``function``, ``settle_fast``, ``settle_slow``, ``droop`` and ``phases`` at tt took 2 min 22 s together, on five cores.
 
 Noise testbench at the fs crossing
 ----------------------------------
 
-The first CI run with the analog core (commit d7b6359) gave ``model_slow`` at fs_hot a noise estimate of 611 uV, with 602 uV from the hold loop and 261 uV each from two devices of the flip switch. The noise testbench held each boosted gate at its on value through 100 Mohm, and at fs, 1.62 V and 105 C the flip switch's gate found the same second operating point that the loop testbench had found there, with the switch nearly off. The noise testbench now drives the closed switch's gate through the loop testbench's 1 ohm holder, closed by the switch's own phase. ``noise_slow`` at fs_hot and 105 C then reads 159.1 uV, and at tt 168.6 uV as before (``signoff sim`` of ``noise_fast`` and ``noise_slow`` at fs_hot and tt).
+The first CI run with the analog core (commit d7b6359, extracted OTA and switch) gave ``model_slow`` at fs_hot a noise estimate of 611 uV, with 602 uV from the hold loop and 261 uV each from two devices of the flip switch. The noise testbench held each boosted gate at its on value through 100 Mohm, and at fs, 1.62 V and 105 C the flip switch's gate found the same second operating point that the loop testbench had found there, with the switch nearly off. The noise testbench now drives the closed switch's gate through the loop testbench's 1 ohm holder, closed by the switch's own phase. ``noise_slow`` at fs_hot and 105 C then reads 159.1 uV, and at tt 168.6 uV as before (``signoff sim`` of ``noise_fast`` and ``noise_slow`` at fs_hot and tt, extracted OTA and switch).
 
 Model agreement at the fs crossing
 ----------------------------------
 
-In the CI run on commit d7b6359, ``model_fast`` agreed with the analog core within 0.016 to 0.040 mV at the five corners of the specification, but within 0.152 mV at fs_hot (fs process, resistors and capacitors high, 1.62 V, 105 C), still inside the 0.25 mV of the row. The difference is at the top of the range: at 1.2 V the circuit's held error is 1.516 mV and the model's 1.364 mV, while from 0.4 to 0.9 V the two stay within 0.015 mV. At 1.62 V a 1.2 V output leaves the OTA's output stage 0.42 V of headroom, so its gain falls there, and the model takes the OTA's gain at 0.8 V only. A gain taken at each level would follow this; it has not been tried.
+In the CI run on commit d7b6359, ``model_fast`` (the model against the analog core with the extracted OTA and switch) agreed with the analog core within 0.016 to 0.040 mV at the five corners of the specification, but within 0.152 mV at fs_hot (fs process, resistors and capacitors high, 1.62 V, 105 C), still inside the 0.25 mV of the row. The difference is at the top of the range: at 1.2 V the circuit's held error is 1.516 mV and the model's 1.364 mV, while from 0.4 to 0.9 V the two stay within 0.015 mV. At 1.62 V a 1.2 V output leaves the OTA's output stage 0.42 V of headroom, so its gain falls there, and the model takes the OTA's gain at 0.8 V only. A gain taken at each level would follow this; it has not been tried.
