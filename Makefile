@@ -4,7 +4,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup build test signoff check tt size corners-log datasheet layout layout-png clean crossings linearity
+.PHONY: setup build test signoff check tt size wire-loads corners-log datasheet layout layout-png clean crossings linearity
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -42,10 +42,14 @@ tt: build
 # at most 300 evaluations; the guard keeps every row that the start point meets met
 EVALUATIONS ?= 300
 size:
-	set -o pipefail; $(PYTHON) -m sizing --corners tt ss_cold ss_hot ff_cold ff_hot --modes fast slow --evaluations $(EVALUATIONS) --jobs 8 --guard --write 2>&1 | tee sizing/size.log
+	set -o pipefail; $(PYTHON) -m sizing --corners tt ss_cold ss_hot ff_cold ff_hot fs_hot --modes fast slow --evaluations $(EVALUATIONS) --jobs 8 --guard --write 2>&1 | tee sizing/size.log
+
+# the drawn blocks' extracted capacitors, which the sizing runs add to the schematic
+wire-loads:
+	signoff extract signoff/ibahold.toml ota bootswitch --to build/wires && $(PYTHON) -m sizing.wires build/wires
 
 corners-log:
-	set -o pipefail; $(PYTHON) -m sizing --corners tt ss_cold ss_hot ff_cold ff_hot --modes fast slow --evaluations 1 --jobs 8 2>&1 | tee sizing/corners.log
+	set -o pipefail; $(PYTHON) -m sizing --corners tt ss_cold ss_hot ff_cold ff_hot fs_hot --modes fast slow --evaluations 1 --jobs 8 2>&1 | tee sizing/corners.log
 
 datasheet:
 	$(PYTHON) tools/datasheet.py

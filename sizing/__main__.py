@@ -12,7 +12,7 @@ from sizing.corners import load_corners
 from sizing.evaluate import MODES, Evaluator
 from sizing.minimax import Search
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "fs_hot"]
 
 
 def parser():
@@ -20,7 +20,7 @@ def parser():
     options.add_argument("--corners", nargs="+", default=CORNERS)
     options.add_argument("--modes", nargs="+", default=list(MODES))
     options.add_argument("--evaluations", type=int, default=300, help="at most 300")
-    options.add_argument("--jobs", type=int, default=10, help="corner and mode jobs at once, one ngspice thread each")
+    options.add_argument("--jobs", type=int, default=8, help="bench jobs at once, one ngspice thread each")
     options.add_argument("--workdir", default="build/sizing")
     for choice in design.CHOICES:
         options.add_argument(f"--{choice.name}", choices=sorted(choice.options), default=design.FIXED[choice.name],

@@ -7,16 +7,19 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "ibahold.limits.toml"
+PROJECT = ROOT / "signoff" / "ibahold.toml"
 
 RES_CAP = {"nom": "typical", "high": "high", "low": "low"}
 
 
-def load_corners(path=LIMITS):
-    """Return the corners of the locked table, by name."""
+def read_table(path):
+    """The [[corner]] entries of one configuration, by name."""
     with open(path, "rb") as handle:
         table = tomllib.load(handle)
     corners = {}
     for entry in table.get("corner", []):
+        if entry["name"] in corners:
+            raise ValueError(f"{path}: corner {entry['name']!r} given twice")
         corners[entry["name"]] = {
             "process": entry.get("process", "tt"),
             "vdd": float(entry["vdd"]),
@@ -24,8 +27,20 @@ def load_corners(path=LIMITS):
             "res": entry.get("res", "nom"),
             "cap": entry.get("cap", "nom"),
         }
+    return corners
+
+
+def load_corners(path=LIMITS, project=PROJECT):
+    """Return the corners of the locked table, then the project's own ([[corner]] in its configuration), by name."""
+    corners = read_table(path)
     if not corners:
         raise ValueError(f"{path}: no [[corner]] entries")
+    if project is not None:
+        own = read_table(project)
+        clash = sorted(set(own) & set(corners))
+        if clash:
+            raise ValueError(f"{project}: corner {', '.join(clash)} is already a corner of {path}")
+        corners.update(own)
     return corners
 
 

@@ -10,7 +10,7 @@ from measure.held import track_memory
 from measure.loop import loop_gain, loop_margin, phase_margin
 from measure.post import settle_error, supply_current
 from sizing import corners as corner_table
-from sizing import design, errors, spice
+from sizing import design, errors, spice, wires
 
 ROOT = design.ROOT
 BENCHES = ROOT / "sizing" / "benches"
@@ -177,7 +177,7 @@ def judge(corner, mode, figures):
 
 
 class Evaluator:
-    """Runs the benches of a candidate, one job for each corner and mode, one ngspice thread each."""
+    """Runs the benches of a candidate, one job for each bench of each corner and mode, one ngspice thread each."""
 
     def __init__(self, corner_names, modes, workdir, jobs, report=print):
         self.table = corner_table.load_corners()
@@ -196,25 +196,28 @@ class Evaluator:
         self.report = report
         self.count = 0
 
-    def run_case(self, cells, corner, mode):
-        """Every bench of one corner and mode in turn; a failed bench leaves its figures out."""
-        figures = {}
-        for kind in benches_for(corner, mode):
-            folder = self.workdir / f"{corner}_{mode}" / kind
-            temp = NOISE_TEMP if kind == "noise" else None
-            try:
-                header = corner_table.header(corner, self.table, temp=temp)
-                figures.update(RUNNERS[kind](folder, header, cells, mode))
-            except (spice.SpiceError, MeasureError, KeyError, ValueError, OSError) as error:
-                self.report(f"  {corner}/{mode} {kind} failed: {error}")
-        return figures
+    def run_one(self, cells, corner, mode, kind):
+        """One bench of one corner and mode; a failed bench leaves its figures out."""
+        folder = self.workdir / f"{corner}_{mode}" / kind
+        temp = NOISE_TEMP if kind == "noise" else None
+        try:
+            header = corner_table.header(corner, self.table, temp=temp)
+            return RUNNERS[kind](folder, header, cells, mode)
+        except (spice.SpiceError, MeasureError, KeyError, ValueError, OSError) as error:
+            self.report(f"  {corner}/{mode} {kind} failed: {error}")
+            return {}
 
     def __call__(self, cells):
+        """Every bench of every corner and mode, each bench a job, so that the jobs share the cores evenly."""
         self.count += 1
+        cells = wires.load(cells)  # the drawn blocks' extracted capacitors (sizing.wires)
         cases = [(corner, mode) for corner in self.corner_names for mode in self.modes]
+        runs = [(corner, mode, kind) for corner, mode in cases for kind in benches_for(corner, mode)]
         with ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            results = list(pool.map(lambda case: self.run_case(cells, *case), cases))
-        figures = dict(zip(cases, results))
+            results = list(pool.map(lambda run: self.run_one(cells, *run), runs))
+        figures = {case: {} for case in cases}
+        for (corner, mode, _), values in zip(runs, results):
+            figures[(corner, mode)].update(values)
         items = []
         for (corner, mode), values in figures.items():
             items += judge(corner, mode, values)
