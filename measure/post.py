@@ -102,9 +102,9 @@ def judged_holds(columns, path, holds):
 def settle_error(path, early_ns, late_ns, holds):
     """Worse settling error in volts of the last holds of a record with vout, clk, vdd and ready."""
     _, columns = read_wrdata(path)
-    time, threshold, _ = judged_holds(columns, path, holds)
+    time, threshold, edges = judged_holds(columns, path, holds)
     return settling_error(time, column(columns, "vout", path), column(columns, "clk", path), threshold,
-                          early_ns * 1e-9, late_ns * 1e-9, holds)
+                          early_ns * 1e-9, late_ns * 1e-9, holds, edges=edges)
 
 
 def supply_current(path, period_ns, periods):

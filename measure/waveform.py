@@ -31,17 +31,19 @@ def value_at(time, signal, instant):
     return float(np.interp(instant, time, signal))
 
 
-def settling_error(time, output, clock, threshold, early, late, holds):
+def settling_error(time, output, clock, threshold, early, late, holds, edges=None):
     """Worst settling error of the last holds of a record, in volts.
 
     Each hold starts at a falling edge of the clock. The output at `early`
     seconds into the hold is compared with the output at `late` seconds into
     the same hold. `holds` names how many of the last falling edges are
-    judged; each must have the clock low until `late`.
+    judged; each must have the clock low until `late`. A caller that has
+    found the falling edges already passes them as `edges`.
     """
     if late <= early or early <= 0:
         raise MeasureError("the late point must follow the early one, both inside the hold")
-    edges = crossings(time, clock, threshold, falling=True)
+    if edges is None:
+        edges = crossings(time, clock, threshold, falling=True)
     if len(edges) < holds:
         raise MeasureError(f"found {len(edges)} holds, expected at least {holds}")
     rises = crossings(time, clock, threshold, falling=False)

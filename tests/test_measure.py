@@ -8,7 +8,7 @@ import pytest
 from measure import MeasureError
 from measure.held import track_memory
 from measure.loop import injection_ratios, middlebrook, phase_margin
-from measure.waveform import average, margin_from_overshoot, settle_time, settle_within, settling_error, undershoot
+from measure.waveform import average, crossings, margin_from_overshoot, settle_time, settle_within, settling_error, undershoot
 from measure.wrdata import read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -124,6 +124,15 @@ def test_settling_error_picks_the_worse_hold_in_both_orders():
         output = small + large
         worst = settling_error(time, output, clock, 0.9, 20e-9, 2e-6, 2)
         assert worst == pytest.approx(0.9e-3 * math.exp(-2 / 3), rel=0.02)
+
+
+def test_settling_error_with_given_edges_equals_the_one_it_finds():
+    time, output, clock = hold_record(None, 10e-9)
+    found = settling_error(time, output, clock, 0.9, 80e-9, 2e-6, 1)
+    edges = crossings(time, clock, 0.9, falling=True)
+    assert settling_error(time, output, clock, 0.9, 80e-9, 2e-6, 1, edges=edges) == pytest.approx(found, rel=1e-3)
+    with pytest.raises(MeasureError):
+        settling_error(time, output, clock, 0.9, 80e-9, 2e-6, 2, edges=edges)
 
 
 def test_average_of_a_known_pulse_train():
