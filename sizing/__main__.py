@@ -9,7 +9,7 @@ import numpy as np
 
 from sizing import design, errors
 from sizing.corners import load_corners
-from sizing.evaluate import MODES, Evaluator
+from sizing.evaluate import MODES, SPECS, Evaluator
 from sizing.minimax import Search
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "fs_hot"]
@@ -26,7 +26,11 @@ def parser():
         options.add_argument(f"--{choice.name}", choices=sorted(choice.options), default=design.FIXED[choice.name],
                              help=f"fixed for the whole search (default {design.FIXED[choice.name]})")
     options.add_argument("--guard", action="store_true",
-                         help="no error may pass max(0, its error at the start point)")
+                         help="every error but the binding one must reach its target, or with --may-miss stay at most "
+                              "max(0, its error at the start point)")
+    options.add_argument("--may-miss", nargs="+", metavar="SPEC",
+                         help="with --guard, the specifications that may keep the miss that they have at the start "
+                              "point; without it every specification may")
     options.add_argument("--write", action="store_true", help="write the best sizes into spice/")
     return options
 
@@ -47,6 +51,12 @@ def check(args):
         raise ValueError("the search takes 1 to 300 evaluations")
     if args.jobs < 1:
         raise ValueError("--jobs must be at least 1")
+    if args.may_miss is not None:
+        if not args.guard:
+            raise ValueError("--may-miss needs --guard")
+        unknown = sorted(set(args.may_miss) - set(SPECS))
+        if unknown:
+            raise ValueError(f"unknown specification {', '.join(unknown)}; known: {', '.join(SPECS)}")
 
 
 def table(items, corners, modes):
@@ -77,8 +87,11 @@ def main(argv=None):
           f"{args.jobs} jobs")
     print(f"fixed  {'  '.join(f'{name}={option}' for name, option in fixed.items())}")
     print(f"start  {show(values)}")
-    if args.guard:
+    if args.guard and args.may_miss is None:
         print("guard  no error may pass max(0, its error at the start point)")
+    elif args.guard:
+        print(f"guard  no error of {', '.join(args.may_miss)} may pass max(0, its error at the start point); "
+              "every other must reach its target")
     evaluator = Evaluator(args.corners, args.modes, Path(args.workdir), args.jobs)
     records = {}
 
@@ -89,7 +102,7 @@ def main(argv=None):
         records[tuple(np.round(point, 12))] = (items, figures)
         return items
 
-    search = Search(evaluate, max_evaluations=args.evaluations, guard=args.guard)
+    search = Search(evaluate, max_evaluations=args.evaluations, guard=args.guard, may_miss=args.may_miss)
     start_point = np.array([variable.unit(values[variable.name]) for variable in design.VARIABLES])
     error, point, spec, corner = search.solve(start_point)
     best = design.apply(cells, {variable.name: variable.value(unit) for variable, unit in zip(design.VARIABLES, point)})

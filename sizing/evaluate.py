@@ -154,6 +154,10 @@ def benches_for(corner, mode):
     return names
 
 
+SPECS = ["settle", "memory", "pm_track_low", "pm_track_high", "pm_hold", "gain", "noise", "tail_headroom", "supply",
+         "ron"]
+
+
 def judge(corner, mode, figures):
     """Normalized errors of one corner and mode; a missing figure scores FAILED."""
     where = f"{corner}/{mode}"

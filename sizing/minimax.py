@@ -14,21 +14,24 @@ GUARD = 10.0
 class Search:
     """x* = argmin max e_i(x) by Nelder-Mead, with a bounded count of evaluations.
 
-    With `guard`, the errors at the start point set an allowance for every
-    specification and corner but the one that binds there: max(0, e_i(start)).
-    A point where any error passes its allowance scores GUARD + the largest
-    excess, so while a row that the sizes can't bring to target binds, the
-    search may not buy its gain by letting a met row miss or a missed one
-    miss by more.
+    With `guard`, every specification and corner but the one that binds at the
+    start point gets an allowance: 0 (its target), or max(0, e_i(start)) for
+    the specifications named in `may_miss`. A point where any error passes its
+    allowance scores GUARD + the largest excess, so while a row that the sizes
+    can't bring to target binds, the search first brings every other row to its
+    target and then may not buy its gain by letting a met row miss or a missed
+    one miss by more.
     """
 
-    def __init__(self, evaluate, max_evaluations=300, report=print, guard=False):
+    def __init__(self, evaluate, max_evaluations=300, report=print, guard=False, may_miss=None):
         if not 1 <= max_evaluations <= 300:
             raise ValueError("the search takes 1 to 300 evaluations")
         self.evaluate = evaluate
         self.max_evaluations = max_evaluations
         self.report = report
         self.guard = guard
+        # without a list, every specification may keep the miss it has at the start point
+        self.may_miss = None if may_miss is None else set(may_miss)
         self.allowance = None
         self.count = 0
         self.best = None
@@ -40,7 +43,7 @@ class Search:
         if not self.guard or error >= errors.FAILED:
             return error, spec, corner, error
         if self.allowance is None:
-            self.allowance = {(name, where): max(0.0, errors.clean(value))
+            self.allowance = {(name, where): self.start_allowance(name, value)
                               for name, where, value in items if name != spec}
         excess = [(errors.clean(value) - self.allowance[(name, where)], name, where)
                   for name, where, value in items if (name, where) in self.allowance]
@@ -50,6 +53,11 @@ class Search:
         if over > 0:
             return GUARD + over, name, where, error
         return error, spec, corner, error
+
+    def start_allowance(self, name, value):
+        if self.may_miss is None or name in self.may_miss:
+            return max(0.0, errors.clean(value))
+        return 0.0
 
     def objective(self, x):
         """Score of x (its largest normalized error unless a guard acts); each call is one evaluation."""

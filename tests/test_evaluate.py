@@ -103,3 +103,9 @@ def test_warmup_length_is_read_from_its_deck(tmp_path, monkeypatch):
     monkeypatch.setattr(evaluate, "WARMUP", garbled)
     with pytest.raises(ValueError, match="t0"):
         evaluate.warmup_seconds()
+
+
+def test_every_judged_specification_is_listed():
+    judged = {spec for corner, mode in (("tt", "fast"), ("ss_cold", "slow")) for spec, _, _ in
+              evaluate.judge(corner, mode, GOOD)}
+    assert judged == set(evaluate.SPECS)

@@ -79,6 +79,33 @@ def test_the_guard_keeps_met_rows_met_and_missed_rows_no_worse():
     assert any("guard: memory at tt/fast" in line for line in lines)
 
 
+def window(x):
+    """Noise falls with a; the margin's upper side misses a little at the start and meets its target beyond a = 0.2."""
+    a = x[0]
+    return [("noise", "tt/fast", 0.6 - 0.4 * a), ("pm_track_high", "tt/fast", 0.2 - a),
+            ("memory", "tt/fast", a - 0.7), ("gain", "tt/fast", 0.1 - 0.01 * a)]
+
+
+def test_with_may_miss_every_other_row_must_reach_its_target():
+    lines = []
+    search = Search(window, max_evaluations=80, report=lines.append, guard=True, may_miss=["gain"])
+    start = search.score(window([0.1]))
+    assert start[0] > 10 and start[1] == "pm_track_high"
+    assert search.allowance[("pm_track_high", "tt/fast")] == 0.0
+    assert search.allowance[("gain", "tt/fast")] == pytest.approx(0.099)
+    search = Search(window, max_evaluations=80, report=lambda line: None, guard=True, may_miss=["gain"])
+    error, point, spec, corner = search.solve([0.1])
+    assert 0.2 <= point[0] <= 0.72
+    assert point[0] == pytest.approx(0.7, abs=0.03)
+    assert (spec, corner) == ("noise", "tt/fast")
+
+
+def test_without_may_miss_a_row_missed_at_the_start_may_stay_missed():
+    search = Search(window, max_evaluations=80, report=lambda line: None, guard=True)
+    search.score(window([0.1]))
+    assert search.allowance[("pm_track_high", "tt/fast")] == pytest.approx(0.1)
+
+
 def test_the_guard_ranks_a_point_past_an_allowance_below_every_point_within():
     search = Search(trade, guard=True, report=lambda line: None)
     search.score(trade([0.1]))
