@@ -5,10 +5,7 @@ Supply current at 1 MS/s with a moving input
 .include spice/ibahold_core.spice
 .include benches/prologue.sp
 
-* The whole circuit, whose current includes the control logic's
-vspeed speeds 0 {fast*vdd}
-rspeed speeds speed 1k
-xdut vdd 0 vin vcm clk speed vout rst_n ready ibahold
+.include benches/whole.sp
 
 .include benches/supply.body.sp
 .end
