@@ -177,7 +177,7 @@ proc draw_bootswitch {} {
         gate 0.4 pass_gate 0.4 hold 0.4 delay 0.4 clk 0.4 clkb 0.4}]
 
     # Place the main switch on the substrate
-    device xswitch nfet 5.86 0.15 4 {out gate in vss} 0.0
+    device xswitch nfet 5.82 0.15 4 {out gate in vss} 0.0
     jumper gate
 
     # Place the boosted-gate devices, whose body is the bottom plate, in the isolated well
@@ -208,7 +208,7 @@ proc draw_bootswitch {} {
     device xcharge pfet 2 0.5 1 {vdd gate top top} 2.0
 
     # Place the bootstrap capacitor beside the devices, centred on the channels
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 20.69 l 20.69]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 20.89 l 20.89]
     lassign [cellname list property $cell FIXED_BBOX] left bottom right top
     set mim_x [expr {$cursor + 4.0 - $left / 200.0}]
     set mim_y -1.5
@@ -368,14 +368,14 @@ proc draw_ota {} {
     }
 
     # Interdigitate the mirror, one finger a unit, between shorted dummies
-    start_row 7.6 {first 0.5 mirror 0.5 vss 0.8} {mirror 0.5 vss 0.5}
-    matched mirror nfet_lvt 13.155 3 1 1 vss {xm3 {mirror mirror vss vss} xm4 {first mirror vss vss}} \
+    start_row 8.0 {first 0.5 mirror 0.5 vss 0.8} {mirror 0.5 vss 0.5}
+    matched mirror nfet_lvt 13.78 3 1 1 vss {xm3 {mirror mirror vss vss} xm4 {first mirror vss vss}} \
         {xm3 xm4 xm3 xm4 xm4 xm3 xm4 xm3}
     finish_row
 
     # Place the output device, the slow-mode switch and the nulling resistors
-    start_row 8.0 {out 0.8 mid 0.5 zero 0.5 vss 0.8} {first 0.5 fast 0.5 zero 0.5}
-    device xm7 nfet 13.89 1 12 {out first vss vss}
+    start_row 8.3 {out 0.8 mid 0.5 zero 0.5 vss 0.8} {first 0.5 fast 0.5 zero 0.5}
+    device xm7 nfet 14.46 1 12 {out first vss vss}
     device xms nfet_lvt 10 0.15 4 {mid fast zero vss}
     resistors xrz 0.52 4 {first mid vss}
     # Draw the slow-mode segments as long as the nulling ones, because 0.5 um and less fails P+poly.1a
@@ -383,8 +383,8 @@ proc draw_ota {} {
     finish_row
 
     # Place the input pair common-centroid, four units each, between shorted dummies
-    start_row 9.0 {tail 0.8 first 0.5 mirror 0.5 vdd 0.8} {inp 0.5 inn 0.5 vdd 0.5}
-    matched pair pfet_lvt 15.85 0.52 4 2 vdd {xm1 {first inp tail vdd} xm2 {mirror inn tail vdd}} \
+    start_row 9.05 {tail 0.8 first 0.5 mirror 0.5 vdd 0.8} {inp 0.5 inn 0.5 vdd 0.5}
+    matched pair pfet_lvt 15.91 0.52 4 2 vdd {xm1 {first inp tail vdd} xm2 {mirror inn tail vdd}} \
         {xm1 xm2 xm2 xm1 xm1 xm2 xm2 xm1}
     finish_row
 
@@ -392,10 +392,10 @@ proc draw_ota {} {
     set sources $floor
     # Keep the out drops off the ibias track, with vdd between them, because ibias is stiff only
     # through the reference diode and a few femtofarads from out upset settle_fast at ss_hot
-    start_row 28.8 {out 0.8 tail 0.8 vdd 0.8 ibias 0.5} {ibias 0.5}
-    device xm5 pfet_lvt 55.5 2 8 {tail ibias vdd vdd} 0.5
+    start_row 28.9 {out 0.8 tail 0.8 vdd 0.8 ibias 0.5} {ibias 0.5}
+    device xm5 pfet_lvt 55.68 2 8 {tail ibias vdd vdd} 0.5
     device xm6 pfet_lvt 48 2 1 {ibias ibias vdd vdd} 0.5
-    device xm8 pfet_lvt 49.54 2 11 {out ibias vdd vdd} 0.5
+    device xm8 pfet_lvt 49.13 2 11 {out ibias vdd vdd} 0.5
     # Split the gate capacitor so that no diffusion lies 15 um from its own ring
     foreach unit {1 2 3 4} {
         device xcap_$unit pfet_lvt 45 8 2 {vdd ibias vdd vdd} 0.5
@@ -404,7 +404,7 @@ proc draw_ota {} {
     set origin {0.0 0.0}
 
     # Place Cc over the current sources
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 53 l 53]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 53.62 l 53.62]
     lassign [cellname list property $cell FIXED_BBOX] left bottom right top
     set plate 0.5
     set mim_x [expr {$plate - $left / 200.0}]

@@ -3,10 +3,10 @@
 .subckt bootswitch in out clk clkb vdd vss
 
 * main switch
-xswitch out gate in vss sky130_fd_pr__nfet_01v8 w=23.44 l=0.15 nf=4 ad=3.3988 as=3.3988 pd=24.6 ps=24.6 $ about 40 ohm at tt, width set by the sizing tool
+xswitch out gate in vss sky130_fd_pr__nfet_01v8 w=23.28 l=0.15 nf=4 ad=3.3756 as=3.3756 pd=24.44 ps=24.44 $ about 40 ohm at tt, width set by the sizing tool's six-corner search
 
 * bootstrap capacitor
-xboot top bottom sky130_fd_pr__cap_mim_m3_1 w=20.691 l=20.691 $ 0.87 pF typical, about ten times the boosted load
+xboot top bottom sky130_fd_pr__cap_mim_m3_1 w=20.8944 l=20.8944 $ 0.87 pF typical, about ten times the boosted load, side set by the six-corner search
 
 * recharge while clk is low
 xcharge vdd gate top top sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long to cut leakage off top in track

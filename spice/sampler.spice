@@ -10,7 +10,7 @@ xcs4 x vb sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * auto-zero switch
 * A transmission gate is used because at ss_cold and 1.62 V an NMOS alone has 0.3 V of overdrive at x.
-xmaz1 x p1e vout vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 um so that the track loop recovers from a full-scale hold within the track phase at ss_hot and at the fs crossing, set by hand after the sizing run
+xmaz1 x p1e vout vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 um so that the track loop recovers from a full-scale hold within the track phase at ss_hot and at the fs crossing, set by hand after the six-corner search, whose 7.52 um missed the memory row at fs_hot (design notes, six-corner sizing run)
 xmaz2 x p1eb vout vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cancels part of the NMOS charge
 
 * common-mode filter, about 200 kohm and 20 pF

@@ -19,7 +19,6 @@ vclk clks clkp pwl(0 0 0.5n {vdd} {0.5*period} {vdd} {0.5*period+0.5n} 0 {period
 rclk clks clk 100
 cload vout 0 1p
 
-
 .options reltol=1e-5 abstol=1e-14 vntol=1e-7 method=gear
 .csparam stop={t0+3.75*period}
 .csparam step={step}
