@@ -197,7 +197,7 @@ Five-corner sizing run
 
 The largest error fell from 0.5633 to 0.5437 (noise at ff_cold, 187.6 to 185.2 uV in the sizing testbenches, 179.4 to 176.2 uV at tt). The best error was 0.5619 after 50 evaluations, 0.5549 after 100 and 0.5437 after 150, so the search was still improving by about 0.006 each 25 evaluations when it stopped. It was stopped at 150 of the allowed 300 evaluations to keep the run at 84 minutes, and at that rate the remaining 150 would not have brought noise below about 175 uV. The best point gave up settling margin at ss_hot (0.020 to 0.165 mV against the 0.35 mV target) and kept every other row of its five corners met.
 
-The best point was first taken with two sizes set back by hand, because the search does not see the fs_hot corner that set them: the auto-zero switch went back from 8.32 to 10 um, and the tail device from 499 to 444 um, since 480 um already overshot at fs_hot and fingers of 60 um or more break the drawn row (DRC of ``signoff/ota.toml`` fails from 60 um, at 55.5 um it passes). The OTA and the switch were redrawn with the other sizes and passed DRC and LVS. ``settle_fast`` at fs_hot and 1.62 V then read 0.636 mV against 0.5 mV (``signoff sim`` of ``settle_fast`` at fs_hot on the redrawn core), against 0.241 mV before. The search's smaller output load device (522.6 against 545.0 um) and larger Cc (54.9 against 53 um) both slow the output slew, which binds at that crossing. The search's sizes were therefore not kept: the circuit and the layout stay at the sizes of the entries above, and ``sizing/size.log`` is the record of the run. A search that is to set the sizes needs fs_hot as a sixth corner, and with the reset prologue and the logic as transistors each evaluation now costs several times more than in this run, so it is listed in ``signoff/pending``.
+The best point was first taken with two sizes set back by hand, because the search does not see the fs_hot corner that set them: the auto-zero switch went back from 8.32 to 10 um, and the tail device from 499 to 444 um, since 480 um already overshot at fs_hot and fingers of 60 um or more break the drawn row (DRC of ``signoff/ota.toml`` fails from 60 um, at 55.5 um it passes). The OTA and the switch were redrawn with the other sizes and passed DRC and LVS. ``settle_fast`` at fs_hot and 1.62 V then read 0.636 mV against 0.5 mV (``signoff sim`` of ``settle_fast`` at fs_hot on the redrawn core), against 0.241 mV before. The search's smaller output load device (522.6 against 545.0 um) and larger Cc (54.9 against 53 um) both slow the output slew, which binds at that crossing. The search's sizes were therefore not kept: the circuit and the layout stay at the sizes of the entries above, and ``sizing/size.log`` is the record of the run. A search that is to set the sizes needs fs_hot as a sixth corner, and with the reset prologue and the logic as transistors each evaluation now costs several times more than in this run, so it was listed in ``signoff/pending``. It has since been run (six-corner sizing run, below).
 
 Behavioural model
 -----------------
@@ -230,3 +230,23 @@ Model agreement at the fs crossing
 ----------------------------------
 
 In the CI run on commit d7b6359, ``model_fast`` (the model against the analog core with the extracted OTA and switch) agreed with the analog core within 0.016 to 0.040 mV at the five corners of the specification, but within 0.152 mV at fs_hot (fs process, resistors and capacitors high, 1.62 V, 105 C), still inside the 0.25 mV of the row. The difference is at the top of the range: at 1.2 V the circuit's held error is 1.516 mV and the model's 1.364 mV, while from 0.4 to 0.9 V the two stay within 0.015 mV. At 1.62 V a 1.2 V output leaves the OTA's output stage 0.42 V of headroom, so its gain falls there, and the model takes the OTA's gain at 0.8 V only. A gain taken at each level would follow this; it has not been tried.
+
+Wire loads in the sizing runs
+-----------------------------
+
+The sizing tool's testbenches are schematic, and at the sizes before the six-corner search they read ``settle_fast`` 0.017 mV at tt and 0.051 mV at fs_hot, where the CI run on commit 07bb857, with the OTA and the switch extracted, read 0.102 and 0.247 mV (``python3 -m sizing --evaluations 1`` against that run's datasheet). A target of 0.35 mV in the tool's testbenches therefore let a search spend the sign-off margin several times over, which is how the five-corner run's point came to miss ``settle_fast`` at fs_hot.
+
+Scratch copies of the tool's settling run at tt (one ngspice thread each) found the cause. With the extracted OTA in place of its schematic the run read 0.099 mV, and with the extracted switch alone 0.017 mV, no change. The extracted OTA's 56 capacitors added to its schematic gave 0.099 mV. By net, the capacitors on ``ibias`` gave 0.084 mV and those on ``out`` 0.083 mV, and the one capacitor between them, 47 fF, gave 0.081 mV by itself, while all the other 55 together gave 0.023 mV. The output's step couples onto ``ibias``, which the reference diode restores slowly through its 20 pF gate capacitor, and the tail and output currents follow it for the whole hold. Which part of the drawn OTA makes the 47 fF was not traced.
+
+The tool now adds each drawn block's extracted capacitors to its schematic (``sizing/wires``, written by ``make wire-loads`` from ``signoff extract``). With them one evaluation at the same sizes read ``settle_fast`` 0.102 mV at tt, 0.143 mV at ss_hot and 0.251 mV at fs_hot, and noise 170.1 uV at tt and 178.3 uV at ff_hot in fast mode, against 0.102, 0.141, 0.247 mV and 169.2, 177.5 uV in the CI run on 07bb857. The capacitors come from the layout as drawn, so within a search they are an estimate that does not follow a changed size; they were written again from the redrawn layout after the search.
+
+Six-corner sizing run
+---------------------
+
+``make size EVALUATIONS=180`` (``sizing/size.log``, tool of commit e7f22ef) ran the minimax search from the sizes above over the five corners of the specification and fs_hot, which the tool now reads from the project's configuration, in both modes, with the wire loads. Each testbench of an evaluation was a job of its own, eight at a time with one ngspice thread each, so the 12 corner-mode cases took 39 s an evaluation (7058 s in all). The guard now asks every error but noise and gain to reach its target, and lets noise (out of reach, output noise estimate above) and gain (the architecture's 70 dB budget, which no row needs) miss by no more than at the start. The start point had the track margin above its 55 to 70 degree window at ss_cold (70.7 degrees, slow mode) and ff_cold (70.1 degrees, slow mode), so it scored above every point inside the window; the first such point came at evaluation 13.
+
+The best point has a largest error of 0.4816 (noise at ff_cold, slow mode, 177.8 uV in the tool's testbenches) against 0.4878 at the start, with every other error at its target at every corner and mode. It moved every size a little (pair 253.6 to 254.6 um, mirror 52.6 to 55.1 um, output device 166.7 to 173.5 um, load 545.0 to 540.4 um, Cc side 53 to 53.6 um, switch 23.44 to 23.28 um, bootstrap side 20.69 to 20.89 um), spent settling margin at fs_hot (0.251 to 0.313 mV against the 0.35 mV target) and narrowed the auto-zero switch from 10 to 7.52 um. The last raised the tool's memory figure at fs_hot from 0.058 to 0.093 mV, inside its 0.1 mV target.
+
+The ``memory`` row at fs_hot then read 0.129 mV against 0.1 mV (``signoff sim`` of ``function`` at fs_hot, with the search's sizes in the sampling network and the OTA and switch still drawn at the old sizes). The tool's memory testbench compares X at the ends of two 0.8 V tracks, one after a 1.2 V sample and one after a 0.4 V sample, while the row compares the held output of one level reached from 0.4 V and from 1.2 V, and at the start sizes the two read 0.058 and 0.072 mV. With the tool's target equal to the row's limit the search could not see this miss. The auto-zero switch was therefore set back to 10 um by hand, its value before the search and for the same reason, and every other size was kept as the search chose it. The OTA and the switch were redrawn at those sizes (finger widths, and the row bands grown with the fingers) and pass DRC and LVS (``signoff run`` of ``signoff/ota.toml`` and ``signoff/bootswitch.toml``). One evaluation of the committed sizes (``sizing/corners.log``, with the wire loads of the redrawn layout) has a largest error of 0.4814, but the track margin is again above the window at ss_cold (70.7 degrees, slow mode) and ff_cold (70.2 degrees, slow mode), which ``signoff/pending`` lists. A search with the auto-zero switch as a fixed input, or a memory target with margin for the row's measurement, would keep both; it was not run.
+
+On the redrawn core (``signoff sim`` of each): ``memory`` 0.071 mV and ``function`` 2.02 mV at fs_hot, ``function`` 4.05 mV at ff_cold, ``settle_fast`` 0.101 mV at tt and 0.310 mV at fs_hot, ``settle_slow`` 0.137 mV at fs_hot, ``droop`` 0.121 mV at ff_hot, ``offset`` 2.70 to 2.75 mV at tt (30 samples) and the fast-mode noise estimate 176.9 uV at ff_hot against 177.5 uV before.
