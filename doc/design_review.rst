@@ -112,8 +112,8 @@ The first cut on transistors was reviewed with the project's testbenches run on 
    * - 15
      - The search ran at tt only, and the lvt mirror and the 8 um auto-zero switch were set by hand after it.
      - medium
-     - The tool runs the five corners in both modes, with the mirror as a fixed input and the auto-zero width as a variable.
-     - ``sizing/size.log``, a search of 150 evaluations over the five corners and both modes. Its best point missed ``settle_fast`` at fs_hot and was not taken, so a search with fs_hot is pending.
+     - The tool runs the five corners and fs_hot in both modes, with the mirror as a fixed input, the auto-zero width as a variable and the drawn blocks' extracted capacitors added to their schematics.
+     - ``sizing/size.log``, a search of 180 evaluations over the six corners and both modes, whose sizes are committed except the auto-zero switch, set back to 10 um by hand for the ``memory`` row at fs_hot; ``sizing/corners.log`` for the committed sizes, whose track margin is 0.7 degrees above the window at ss_cold in slow mode (pending).
    * - 16
      - The loop testbenches' 100 Mohm gate holders let ``loop_slow`` find an operating point with the sampling switch off at fs, 1.62 V and 105 C.
      - medium
