@@ -165,74 +165,74 @@ The table gives the figure of each row at each corner, and the testbench that ma
      - 1.993
      - 2.104
      - 4.049
-     - 4.015
-     - 2.03
+     - 4.014
+     - 2.023
      - function
      - extracted bootswitch and ota, other blocks schematic
    * - settle_fast
      - <= 0.5
      - mV
-     - 0.1023
-     - 0.1255
-     - 0.1408
-     - 0.07041
-     - 0.1169
-     - 0.2473
+     - 0.1015
+     - 0.1374
+     - 0.1467
+     - 0.06983
+     - 0.1153
+     - 0.3098
      - settle_fast
      - extracted bootswitch and ota, other blocks schematic
    * - settle_slow
      - <= 0.5
      - mV
-     - 0.08006
-     - 0.1131
-     - 0.1239
-     - 0.04919
-     - 0.07951
-     - 0.136
+     - 0.08127
+     - 0.1167
+     - 0.1261
+     - 0.04999
+     - 0.08026
+     - 0.1371
      - settle_slow
      - extracted bootswitch and ota, other blocks schematic
    * - pm_hold_fast
      - >= 55
      - deg
-     - 77.09
-     - 83.31
-     - 76.46
-     - 77.32
-     - 71.76
-     - 76.01
+     - 77.29
+     - 83.4
+     - 76.58
+     - 77.56
+     - 71.95
+     - 76.06
      - loop_fast
      - extracted bootswitch and ota, other blocks schematic
    * - pm_hold_slow
      - >= 55
      - deg
-     - 74.85
-     - 77.62
-     - 71.55
-     - 76.69
-     - 70.18
-     - 71.03
+     - 74.79
+     - 77.55
+     - 71.44
+     - 76.67
+     - 70.11
+     - 70.9
      - loop_slow
      - extracted bootswitch and ota, other blocks schematic
    * - pm_track_fast
      - >= 45
      - deg
-     - 66.21
-     - 69.34
-     - 63.12
-     - 67.15
-     - 60.33
-     - 63.68
+     - 66.57
+     - 69.63
+     - 63.42
+     - 67.54
+     - 60.67
+     - 63.88
      - loop_fast
      - extracted bootswitch and ota, other blocks schematic
    * - pm_track_slow
      - >= 45
      - deg
-     - 67.59
-     - 70.41
-     - 63.06
-     - 69.9
+     - 67.62
+     - 70.45
+     - 63.04
+     - 69.98
      - 61.75
-     - 62.76
+     - 62.71
      - loop_slow
      - extracted bootswitch and ota, other blocks schematic
    * - startup
@@ -249,7 +249,7 @@ The table gives the figure of each row at each corner, and the testbench that ma
    * - offset
      - >= -12 and <= 12
      - mV
-     - 2.694 to 2.755
+     - 2.696 to 2.755
      -
      -
      -
@@ -264,14 +264,14 @@ The table gives the figure of each row at each corner, and the testbench that ma
      -
      -
      -
-     - 0.1227
+     - 0.1209
      -
      - droop
      - extracted bootswitch and ota, other blocks schematic
    * - supply_fast
      - <= 0.7
      - mA
-     - 0.4595
+     - 0.4581
      -
      -
      -
@@ -282,7 +282,7 @@ The table gives the figure of each row at each corner, and the testbench that ma
    * - supply_slow
      - <= 0.16
      - mA
-     - 0.1055
+     - 0.1053
      -
      -
      -
@@ -293,56 +293,56 @@ The table gives the figure of each row at each corner, and the testbench that ma
    * - noise_fast
      - <= 120
      - uV
-     - 169.2
+     - 168.7
      -
-     - 161.5
+     - 161
      -
-     - 177.5
+     - 176.9
      -
      - model_fast
      - behavioural model, parameters from block simulations of extracted bootswitch and ota, other blocks schematic
    * - noise_slow
      - <= 120
      - uV
-     - 168.6
+     - 167.8
      -
-     - 160.3
+     - 159.6
      -
-     - 177.9
+     - 177.2
      -
      - model_slow
      - behavioural model, parameters from block simulations of extracted bootswitch and ota, other blocks schematic
    * - model_fast
      - <= 0.25
      - mV
-     - 0.01599
-     - 0.03644
-     - 0.02043
-     - 0.02952
-     - 0.04014
-     - 0.152
+     - 0.01621
+     - 0.04973
+     - 0.02855
+     - 0.02974
+     - 0.04042
+     - 0.2214
      - model_fast
      - behavioural model, parameters from block simulations of extracted bootswitch and ota, other blocks schematic
    * - model_slow
      - <= 0.25
      - mV
-     - 0.02486
-     - 0.04489
-     - 0.04057
-     - 0.03004
-     - 0.04335
-     - 0.04508
+     - 0.02571
+     - 0.04849
+     - 0.04193
+     - 0.03011
+     - 0.04347
+     - 0.04556
      - model_slow
      - behavioural model, parameters from block simulations of extracted bootswitch and ota, other blocks schematic
    * - sfdr
      - >= 66
      - dBc
-     - 89.03
-     - 84.43
-     - 82.25
-     - 94.62
-     - 89.44
-     - 83.2
+     - 89.08
+     - 84.46
+     - 82.29
+     - 94.74
+     - 89.59
+     - 83.13
      - model_fast
      - behavioural model, parameters from block simulations of extracted bootswitch and ota, other blocks schematic
    * - ctrl_bench
@@ -403,23 +403,23 @@ The table gives the figure of each row at each corner, and the testbench that ma
    * - memory
      - <= 0.1
      - mV
-     - 0.02856
+     - 0.02844
      - 0.03605
-     - 0.03885
-     - 0.01944
-     - 0.02873
-     - 0.072
+     - 0.03873
+     - 0.01896
+     - 0.02848
+     - 0.07105
      - function
      - extracted bootswitch and ota, other blocks schematic
    * - vcmf_ready
      - <= 1
      - mV
-     - 0.01043
-     - 0.01409
-     - 0.01286
-     - 0.009406
-     - 0.009548
-     - 0.007445
+     - 0.03675
+     - 0.01192
+     - 0.01168
+     - 0.0122
+     - 0.0105
+     - 0.007573
      - startup
      - extracted bootswitch and ota, other blocks schematic
    * - mode
@@ -480,22 +480,22 @@ The table gives the figure of each row at each corner, and the testbench that ma
    * - noise_estimate_fast
      - <= 120
      - uV
-     - 169.2
+     - 168.7
      -
-     - 161.5
+     - 161
      -
-     - 177.5
+     - 176.9
      -
      - noise_fast
      - extracted bootswitch and ota, other blocks schematic
    * - noise_estimate_slow
      - <= 120
      - uV
-     - 168.6
+     - 167.8
      -
-     - 160.3
+     - 159.6
      -
-     - 177.9
+     - 177.2
      -
      - noise_slow
      - extracted bootswitch and ota, other blocks schematic
@@ -507,11 +507,11 @@ The table gives the figure of each row at each corner, and the testbench that ma
      -
      -
      -
-     - 0.1399 to 0.2473
+     - 0.1493 to 0.3098
      - settle_fast
      - extracted bootswitch and ota, other blocks schematic
 
-Run: ``signoff run signoff/ibahold.toml`` on commit 07bb857.
+Run: ``signoff run signoff/ibahold.toml`` on commit 109998b.
 
 The Source column names what each row was computed from. Transistor rows use the extracted layouts of the OTA and the boosted switch, and the schematics of the other blocks, with junction areas on every device and estimated wire capacitance on the longer nets. The control logic is simulated as transistors of its synthesized netlist in the testbenches in which it acts (``mode``, ``startup``, ``supply_fast`` and ``supply_slow``). The others run the analog core with its ``fast`` and ``ready`` inputs driven as the logic drives them, each through 1 kohm. Rows of the model testbenches come from the behavioural model, whose parameters are taken from block simulations at the same corner. Its rows model_fast and model_slow compare it with the analog core on transistors at nine input levels, a record in which the logic does not act.
 
@@ -524,26 +524,26 @@ The specification states noise at 105 C. The model testbenches therefore take no
 
 .. figure:: noise_tt.png
 
-   The ten largest contributions by device, fast mode, tt and 105 C (``spec/noise_fast/tt_temp_105`` of ``signoff run signoff/ibahold.toml`` on commit 07bb857). The fingers of a device of the extracted OTA share their nets and are summed, with their count in parentheses.
+   The ten largest contributions by device, fast mode, tt and 105 C (``spec/noise_fast/tt_temp_105`` of ``signoff run signoff/ibahold.toml`` on commit 109998b). The fingers of a device of the extracted OTA share their nets and are summed, with their count in parentheses.
 
 Curves
 ------
 
 .. figure:: held_error_tt.png
 
-   Held value less input in both modes at tt, for the holds released with ``ready`` high (``spec/function/tt`` of ``signoff run signoff/ibahold.toml`` on commit 07bb857).
+   Held value less input in both modes at tt, for the holds released with ``ready`` high (``spec/function/tt`` of ``signoff run signoff/ibahold.toml`` on commit 109998b).
 
 .. figure:: settle_tt.png
 
-   Output through the two judged holds of a full-scale step at 5 MS/s and tt, and its distance from the value 2 us into the same hold (``spec/settle_fast/tt`` of ``signoff run signoff/ibahold.toml`` on commit 07bb857).
+   Output through the two judged holds of a full-scale step at 5 MS/s and tt, and its distance from the value 2 us into the same hold (``spec/settle_fast/tt`` of ``signoff run signoff/ibahold.toml`` on commit 109998b).
 
 .. figure:: loop_gain_tt.png
 
-   Loop gain of the OTA in track and in hold at tt, fast mode (``spec/loop_fast/tt`` of ``signoff run signoff/ibahold.toml`` on commit 07bb857).
+   Loop gain of the OTA in track and in hold at tt, fast mode (``spec/loop_fast/tt`` of ``signoff run signoff/ibahold.toml`` on commit 109998b).
 
 .. figure:: spectrum_tt.png
 
-   Spectrum of 4096 samples of a full-scale sine near Nyquist, from the behavioural model with the parameters in ``spec/model_fast/tt`` of ``signoff run signoff/ibahold.toml`` on commit 07bb857.
+   Spectrum of 4096 samples of a full-scale sine near Nyquist, from the behavioural model with the parameters in ``spec/model_fast/tt`` of ``signoff run signoff/ibahold.toml`` on commit 109998b.
 
 Layout
 ------

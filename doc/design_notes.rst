@@ -231,6 +231,8 @@ Model agreement at the fs crossing
 
 In the CI run on commit d7b6359, ``model_fast`` (the model against the analog core with the extracted OTA and switch) agreed with the analog core within 0.016 to 0.040 mV at the five corners of the specification, but within 0.152 mV at fs_hot (fs process, resistors and capacitors high, 1.62 V, 105 C), still inside the 0.25 mV of the row. The difference is at the top of the range: at 1.2 V the circuit's held error is 1.516 mV and the model's 1.364 mV, while from 0.4 to 0.9 V the two stay within 0.015 mV. At 1.62 V a 1.2 V output leaves the OTA's output stage 0.42 V of headroom, so its gain falls there, and the model takes the OTA's gain at 0.8 V only. A gain taken at each level would follow this; it has not been tried.
 
+With the sizes of the six-corner search the same row read 0.221 mV at fs_hot in the CI run on commit 109998b, against 0.016 to 0.050 mV at the other corners: at 1.2 V the circuit's held error is 1.583 mV and the model's 1.362 mV, at 1.1 V 1.522 against 1.460 mV, and from 0.4 to 0.9 V the two stay within 0.015 mV (the model testbench's printout at fs_hot). The search spent settling margin at fs_hot, the corner where the output stage is short of headroom at the top of the range, and the model's single gain misses more of it. The row is met with 0.03 mV to spare; a gain taken at each level is still untried.
+
 Wire loads in the sizing runs
 -----------------------------
 
@@ -249,4 +251,4 @@ The best point has a largest error of 0.4816 (noise at ff_cold, slow mode, 177.8
 
 The ``memory`` row at fs_hot then read 0.129 mV against 0.1 mV (``signoff sim`` of ``function`` at fs_hot, with the search's sizes in the sampling network and the OTA and switch still drawn at the old sizes). The tool's memory testbench compares X at the ends of two 0.8 V tracks, one after a 1.2 V sample and one after a 0.4 V sample, while the row compares the held output of one level reached from 0.4 V and from 1.2 V, and at the start sizes the two read 0.058 and 0.072 mV. With the tool's target equal to the row's limit the search could not see this miss. The auto-zero switch was therefore set back to 10 um by hand, its value before the search and for the same reason, and every other size was kept as the search chose it. The OTA and the switch were redrawn at those sizes (finger widths, and the row bands grown with the fingers) and pass DRC and LVS (``signoff run`` of ``signoff/ota.toml`` and ``signoff/bootswitch.toml``). One evaluation of the committed sizes (``sizing/corners.log``, with the wire loads of the redrawn layout) has a largest error of 0.4814, but the track margin is again above the window at ss_cold (70.7 degrees, slow mode) and ff_cold (70.2 degrees, slow mode), which ``signoff/pending`` lists. A search with the auto-zero switch as a fixed input, or a memory target with margin for the row's measurement, would keep both; it was not run.
 
-On the redrawn core (``signoff sim`` of each): ``memory`` 0.071 mV and ``function`` 2.02 mV at fs_hot, ``function`` 4.05 mV at ff_cold, ``settle_fast`` 0.101 mV at tt and 0.310 mV at fs_hot, ``settle_slow`` 0.137 mV at fs_hot, ``droop`` 0.121 mV at ff_hot, ``offset`` 2.70 to 2.75 mV at tt (30 samples) and the fast-mode noise estimate 176.9 uV at ff_hot against 177.5 uV before.
+On the redrawn core (``signoff sim`` of each): ``memory`` 0.071 mV and ``function`` 2.02 mV at fs_hot, ``function`` 4.05 mV at ff_cold, ``settle_fast`` 0.101 mV at tt and 0.310 mV at fs_hot, ``settle_slow`` 0.137 mV at fs_hot, ``droop`` 0.121 mV at ff_hot, ``offset`` 2.70 to 2.75 mV at tt (30 samples) and the fast-mode noise estimate 176.9 uV at ff_hot against 177.5 uV before. The clean-clone ``.ci/run`` on commit 109998b (2533 s, exit 0) then met every row at every corner but the four pending noise rows; the datasheet gives its figures.

@@ -44,37 +44,37 @@ The first line installs the Python packages and runs the whole circuit at the ty
 
 ## Results
 
-The figures below come from the `signoff run signoff/ibahold.toml` inside one `.ci/run` on a clean clone of commit 07bb857, which passed in 2494 s on 8 cores (SIGNOFF OPEN: every miss is a pending row). The OTA and the boosted switch are simulated from their extracted layouts (the switch in both of its places), the phase generator, the sampling network and the bias from their schematics, and the control logic as transistors of its synthesized netlist in the `mode`, `startup` and supply testbenches. The worst of the six corners is given (the five of the specification and fs_hot, the fs process with resistors and capacitors high at 1.62 V and 105 C). `doc/datasheet.rst` gives every row at every corner from the same run.
+The figures below come from the `signoff run signoff/ibahold.toml` inside one `.ci/run` on a clean clone of commit 109998b, which passed in 2533 s on 8 cores (SIGNOFF OPEN: every miss is a pending row). The OTA and the boosted switch are simulated from their extracted layouts (the switch in both of its places), the phase generator, the sampling network and the bias from their schematics, and the control logic as transistors of its synthesized netlist in the `mode`, `startup` and supply testbenches. The worst of the six corners is given (the five of the specification and fs_hot, the fs process with resistors and capacitors high at 1.62 V and 105 C). `doc/datasheet.rst` gives every row at every corner from the same run.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_tt, held-value error | at most 12 mV | 2.97 mV | tt | met |
 | function, held-value error | at most 12 mV | 4.05 mV | ff_cold | met |
-| memory, one level from 0.4 V and from 1.2 V | at most 0.1 mV | 0.072 mV | fs_hot | met |
-| settle_fast, 80 ns into hold | at most 0.5 mV | 0.247 mV | fs_hot | met |
-| settle_fast_fs_hot, both supply ends | at most 0.5 mV | 0.247 mV | fs_hot, 1.62 V | met |
-| settle_slow, 400 ns into hold | at most 0.5 mV | 0.136 mV | fs_hot | met |
-| pm_hold_fast | at least 55 deg | 71.8 deg | ff_hot | met |
-| pm_hold_slow | at least 55 deg | 70.2 deg | ff_hot | met |
-| pm_track_fast | at least 45 deg | 60.3 deg | ff_hot | met |
-| pm_track_slow | at least 45 deg | 61.7 deg | ff_hot | met |
+| memory, one level from 0.4 V and from 1.2 V | at most 0.1 mV | 0.071 mV | fs_hot | met |
+| settle_fast, 80 ns into hold | at most 0.5 mV | 0.310 mV | fs_hot | met |
+| settle_fast_fs_hot, both supply ends | at most 0.5 mV | 0.310 mV | fs_hot, 1.62 V | met |
+| settle_slow, 400 ns into hold | at most 0.5 mV | 0.137 mV | fs_hot | met |
+| pm_hold_fast | at least 55 deg | 72.0 deg | ff_hot | met |
+| pm_hold_slow | at least 55 deg | 70.1 deg | ff_hot | met |
+| pm_track_fast | at least 45 deg | 60.7 deg | ff_hot | met |
+| pm_track_slow | at least 45 deg | 61.8 deg | ff_hot | met |
 | phase_nonoverlap, phase_nonoverlap_max, phase_p1e_lead | at least 0.5 ns, at most 3 ns, at least 0.3 ns | 0.753 ns, 1.78 ns, 0.528 ns | ff_cold, ss_hot, ff_cold | met |
 | startup | at most 5 us | 2.00 us | ss_cold | met |
-| vcmf_ready | at most 1 mV | 0.014 mV | ss_cold | met |
+| vcmf_ready | at most 1 mV | 0.037 mV | tt | met |
 | mode | at most 6.4 us | 3.68 us | fs_hot | met |
 | mode_ready | 0 | 0 | every corner | met |
-| offset, mean and 3 sigma of 30 samples | within 12 mV | 2.69 to 2.75 mV | tt | met |
-| droop, 500 ns | at most 0.25 mV | 0.123 mV | ff_hot | met |
-| supply_fast | at most 0.7 mA | 0.459 mA | tt | met |
-| supply_slow | at most 0.16 mA | 0.106 mA | tt | met |
-| model_fast, agreement with the transistors | at most 0.25 mV | 0.152 mV | fs_hot | met |
-| model_slow, agreement with the transistors | at most 0.25 mV | 0.045 mV | fs_hot | met |
-| sfdr (stretch), model | at least 66 dBc | 82.2 dBc | ss_hot | met |
+| offset, mean and 3 sigma of 30 samples | within 12 mV | 2.70 to 2.76 mV | tt | met |
+| droop, 500 ns | at most 0.25 mV | 0.121 mV | ff_hot | met |
+| supply_fast | at most 0.7 mA | 0.458 mA | tt | met |
+| supply_slow | at most 0.16 mA | 0.105 mA | tt | met |
+| model_fast, agreement with the transistors | at most 0.25 mV | 0.221 mV | fs_hot | met |
+| model_slow, agreement with the transistors | at most 0.25 mV | 0.048 mV | ss_cold | met |
+| sfdr (stretch), model | at least 66 dBc | 82.3 dBc | ss_hot | met |
 | ctrl_bench, ctrl_reset | 0 | 0 and 0 | logic simulation | met |
 | ctrl_setup_slack, ctrl_hold_slack, ctrl_route | at least 0 ns, 0 | 9.377 ns, 0.202 ns, 0 | the flow's slow and fast corners | met |
-| noise_estimate_fast, 105 C | at most 120 uV | 177.5 uV | ff_hot | unmet, pending |
-| noise_estimate_slow, 105 C | at most 120 uV | 177.9 uV | ff_hot | unmet, pending |
-| noise_fast, noise_slow (model), 105 C | at most 120 uV | 177.5 uV, 177.9 uV | ff_hot | unmet, pending |
+| noise_estimate_fast, 105 C | at most 120 uV | 176.9 uV | ff_hot | unmet, pending |
+| noise_estimate_slow, 105 C | at most 120 uV | 177.2 uV | ff_hot | unmet, pending |
+| noise_fast, noise_slow (model), 105 C | at most 120 uV | 176.9 uV, 177.2 uV | ff_hot | unmet, pending |
 
 `signoff run signoff/ota.toml` and `signoff run signoff/bootswitch.toml` passed DRC and LVS on the drawn blocks in the same CI run (SIGNOFF PASS), each with one row of its own. The planted faults were all caught in the same run: `fault_circuit` (bias mode input tied low, fails `settle_fast`), `fault_layout` (a mis-wired device in the layout script, fails LVS of the switch), `fault_circuit_model` (the OTA's inputs swapped in the analog core, fails `model_fast`) and `fault_logic` (`ready` without its pending-change term, fails `ctrl_bench`). `signoff/pending` lists every open row with its reason.
 
