@@ -252,3 +252,8 @@ The best point has a largest error of 0.4816 (noise at ff_cold, slow mode, 177.8
 The ``memory`` row at fs_hot then read 0.129 mV against 0.1 mV (``signoff sim`` of ``function`` at fs_hot, with the search's sizes in the sampling network and the OTA and switch still drawn at the old sizes). The tool's memory testbench compares X at the ends of two 0.8 V tracks, one after a 1.2 V sample and one after a 0.4 V sample, while the row compares the held output of one level reached from 0.4 V and from 1.2 V, and at the start sizes the two read 0.058 and 0.072 mV. With the tool's target equal to the row's limit the search could not see this miss. The auto-zero switch was therefore set back to 10 um by hand, its value before the search and for the same reason, and every other size was kept as the search chose it. The OTA and the switch were redrawn at those sizes (finger widths, and the row bands grown with the fingers) and pass DRC and LVS (``signoff run`` of ``signoff/ota.toml`` and ``signoff/bootswitch.toml``). One evaluation of the committed sizes (``sizing/corners.log``, with the wire loads of the redrawn layout) has a largest error of 0.4814, but the track margin is again above the window at ss_cold (70.7 degrees, slow mode) and ff_cold (70.2 degrees, slow mode), which ``signoff/pending`` lists. A search with the auto-zero switch as a fixed input, or a memory target with margin for the row's measurement, would keep both; it was not run.
 
 On the redrawn core (``signoff sim`` of each): ``memory`` 0.071 mV and ``function`` 2.02 mV at fs_hot, ``function`` 4.05 mV at ff_cold, ``settle_fast`` 0.101 mV at tt and 0.310 mV at fs_hot, ``settle_slow`` 0.137 mV at fs_hot, ``droop`` 0.121 mV at ff_hot, ``offset`` 2.70 to 2.75 mV at tt (30 samples) and the fast-mode noise estimate 176.9 uV at ff_hot against 177.5 uV before. The clean-clone ``.ci/run`` on commit 109998b (2533 s, exit 0) then met every row at every corner but the four pending noise rows; the datasheet gives its figures.
+
+Crossings on the six-corner sizes
+---------------------------------
+
+The crossing run of ``settle_fast`` and ``droop`` on commit 109998b (``python3 tools/crossings.py --jobs 8 --commit 109998b --benches settle_fast,droop``, 120 cases, the table in "Crossings" of the six-corner sizes page) met ``settle_fast`` in every case, worst 0.310 mV at the fs process with resistors and capacitors high, 1.62 V and 105 C (the sign-off corner fs_hot) and 0.286 mV at the ff process there, against 0.241 and 0.223 mV in the full crossing run on commit 41711f1. ``droop`` read 0.313 and 0.289 mV at the same two crossings against its 0.25 mV (0.249 and 0.229 mV in the run on 41711f1, so the fs crossing had almost no margin before the search either), and at most 0.186 mV elsewhere. The specification states droop at 105 C, the fast process and 1.98 V, where it reads 0.121 mV (sign-off corner ff_hot). At these 1.62 V crossings the droop testbench's difference from 80 to 580 ns into the hold reads the end of the same slow settling that ``settle_fast`` reads from 80 ns to 2 us, since both figures are nearly equal there. The search spent this margin: its settling target (0.35 mV) is looser than the droop limit, and it does not judge droop, so a search that judges droop at fs_hot or holds the settling target there to 0.25 mV would keep it. Both cases are listed in ``signoff/pending``. The other four benches of the crossing set (``function``, ``settle_slow``, ``loop_fast``, ``loop_slow``) were not run again on these sizes; their last run is the full one on commit 41711f1.
