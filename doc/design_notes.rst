@@ -256,4 +256,6 @@ On the redrawn core (``signoff sim`` of each): ``memory`` 0.071 mV and ``functio
 Crossings on the six-corner sizes
 ---------------------------------
 
-The crossing run of ``settle_fast`` and ``droop`` on commit 109998b (``python3 tools/crossings.py --jobs 8 --commit 109998b --benches settle_fast,droop``, 120 cases, the table in "Crossings" of the six-corner sizes page) met ``settle_fast`` in every case, worst 0.310 mV at the fs process with resistors and capacitors high, 1.62 V and 105 C (the sign-off corner fs_hot) and 0.286 mV at the ff process there, against 0.241 and 0.223 mV in the full crossing run on commit 41711f1. ``droop`` read 0.313 and 0.289 mV at the same two crossings against its 0.25 mV (0.249 and 0.229 mV in the run on 41711f1, so the fs crossing had almost no margin before the search either), and at most 0.186 mV elsewhere. The specification states droop at 105 C, the fast process and 1.98 V, where it reads 0.121 mV (sign-off corner ff_hot). At these 1.62 V crossings the droop testbench's difference from 80 to 580 ns into the hold reads the end of the same slow settling that ``settle_fast`` reads from 80 ns to 2 us, since both figures are nearly equal there. The search spent this margin: its settling target (0.35 mV) is looser than the droop limit, and it does not judge droop, so a search that judges droop at fs_hot or holds the settling target there to 0.25 mV would keep it. Both cases are listed in ``signoff/pending``. The other four benches of the crossing set (``function``, ``settle_slow``, ``loop_fast``, ``loop_slow``) were not run again on these sizes; their last run is the full one on commit 41711f1.
+A first crossing run of ``settle_fast`` and ``droop`` alone on commit 109998b found two droop misses, and the full crossing run was then made again on the same commit (``python3 tools/crossings.py --jobs 8 --commit 109998b``, 360 cases, the crossing table). 358 cases met every row. ``settle_fast`` was met everywhere, worst 0.310 mV at the fs process with resistors and capacitors high, 1.62 V and 105 C (the sign-off corner fs_hot) and 0.286 mV at the ff process there, against 0.241 and 0.223 mV in the run on commit 41711f1. ``function`` was at most 4.12 mV, ``memory`` at most 0.071 mV (fs_hot), ``settle_slow`` at most 0.143 mV, and the track margins at least 57.7 degrees (fast mode) and 59.5 degrees (slow mode), both at the ss process with resistors and capacitors low, 1.62 V and 105 C.
+
+``droop`` read 0.313 and 0.289 mV at the fs and ff crossings with resistors and capacitors high, 1.62 V and 105 C, against its 0.25 mV (0.249 and 0.229 mV in the run on 41711f1, so the fs crossing had almost no margin before the search either), and at most 0.186 mV elsewhere. The specification states droop at 105 C, the fast process and 1.98 V, where it reads 0.121 mV (sign-off corner ff_hot). At these 1.62 V crossings the droop testbench's difference from 80 to 580 ns into the hold reads the end of the same slow settling that ``settle_fast`` reads from 80 ns to 2 us, as the two nearly equal figures show. The search spent this margin: its settling target (0.35 mV) is looser than the droop limit, and it does not judge droop, so a search that judges droop at fs_hot or holds the settling target there to 0.25 mV would keep it. Both cases are listed in ``signoff/pending``.
