@@ -26,8 +26,9 @@ def parser():
         options.add_argument(f"--{choice.name}", choices=sorted(choice.options), default=design.FIXED[choice.name],
                              help=f"fixed for the whole search (default {design.FIXED[choice.name]})")
     options.add_argument("--guard", action="store_true",
-                         help="every error but the binding one must reach its target, or with --may-miss stay at most "
-                              "max(0, its error at the start point)")
+                         help="no error but the binding one may pass max(0, its error at the start point); with "
+                              "--may-miss only the named specifications may keep a miss, and every other must reach "
+                              "its target")
     options.add_argument("--may-miss", nargs="+", metavar="SPEC",
                          help="with --guard, the specifications that may keep the miss that they have at the start "
                               "point; without it every specification may")
