@@ -5,7 +5,7 @@
 * Input pair
 * The wells are tied to vdd. Tied to the tail, the low lvt threshold at the fs crossing left
 * the pair's drains less than a saturation voltage above the mirror at 105 C and 1.62 V.
-xm1 first inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=254.56 l=0.52 nf=16 ad=36.9112 as=36.9112 pd=259.2 ps=259.2   $ width set by the sizing tool's six-corner search, length by its tt search
+xm1 first inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=254.56 l=0.52 nf=16 ad=36.9112 as=36.9112 pd=259.2 ps=259.2   $ width and length set by the sizing tool's six-corner search
 xm2 mirror inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=254.56 l=0.52 nf=16 ad=36.9112 as=36.9112 pd=259.2 ps=259.2   $ same as xm1
 
 * Mirror load
