@@ -43,12 +43,11 @@ tt: build
 bench-time:
 	$(PYTHON) tools/bench_time.py build/signoff/ibahold
 
-# at most 300 evaluations; the guard brings every error but noise and gain to its target and keeps it
-# there, and lets noise (out of reach, design notes) and gain (the architecture's budget, which no row
-# needs) miss by no more than at the start
+# at most 300 evaluations; the guard brings every error but gain to its target and keeps it there, noise
+# included, and lets gain (the architecture's budget, which no row needs) miss by no more than at the start
 EVALUATIONS ?= 300
 size:
-	set -o pipefail; $(PYTHON) -m sizing --corners tt ss_cold ss_hot ff_cold ff_hot fs_hot --modes fast slow --evaluations $(EVALUATIONS) --jobs 8 --guard --may-miss noise gain --write 2>&1 | tee sizing/size.log
+	set -o pipefail; $(PYTHON) -m sizing --corners tt ss_cold ss_hot ff_cold ff_hot fs_hot --modes fast slow --evaluations $(EVALUATIONS) --jobs 8 --guard --may-miss gain --write 2>&1 | tee sizing/size.log
 
 # the drawn blocks' extracted capacitors, which the sizing runs add to the schematic
 wire-loads:

@@ -362,22 +362,22 @@ proc draw_ota {} {
     # Set the metal2 spines that join the rows, left of the devices
     set spines {}
     set x -1.0
-    foreach net {vss vdd first mirror tail ibias inp inn fast out zero} {
+    foreach net {vss vdd first mirror tail ibias inp inn fast out zero g8} {
         dict set spines $net $x
         set x [expr {$x - 0.6}]
     }
 
     # Interdigitate the mirror, one finger a unit, between shorted dummies
     start_row 8.0 {first 0.5 mirror 0.5 vss 0.8} {mirror 0.5 vss 0.5}
-    matched mirror nfet_lvt 13.78 3 1 1 vss {xm3 {mirror mirror vss vss} xm4 {first mirror vss vss}} \
+    matched mirror nfet_lvt 8.75 3 1 1 vss {xm3 {mirror mirror vss vss} xm4 {first mirror vss vss}} \
         {xm3 xm4 xm3 xm4 xm4 xm3 xm4 xm3}
     finish_row
 
     # Place the output device, the slow-mode switch and the nulling resistors
-    start_row 8.3 {out 0.8 mid 0.5 zero 0.5 vss 0.8} {first 0.5 fast 0.5 zero 0.5}
-    device xm7 nfet 14.46 1 12 {out first vss vss}
+    start_row 12.7 {out 0.8 mid 0.5 zero 0.5 vss 0.8} {first 0.5 fast 0.5 zero 0.5}
+    device xm7 nfet 23.14 1 12 {out first vss vss}
     device xms nfet_lvt 10 0.15 4 {mid fast zero vss}
-    resistors xrz 0.52 4 {first mid vss}
+    resistors xrz 0.52 6 {first mid vss}
     # Draw the slow-mode segments as long as the nulling ones, because 0.5 um and less fails P+poly.1a
     resistors xrs 0.52 2 {zero mid vss}
     finish_row
@@ -392,23 +392,38 @@ proc draw_ota {} {
     set sources $floor
     # Keep the out drops off the ibias track, with vdd between them, because ibias is stiff only
     # through the reference diode and a few femtofarads from out upset settle_fast at ss_hot
-    start_row 28.9 {out 0.8 tail 0.8 vdd 0.8 ibias 0.5} {ibias 0.5}
+    start_row 28.9 {out 0.8 tail 0.8 vdd 0.8 ibias 0.5} {ibias 0.5 g8 0.5}
     device xm5 pfet_lvt 55.68 2 8 {tail ibias vdd vdd} 0.5
     device xm6 pfet_lvt 48 2 1 {ibias ibias vdd vdd} 0.5
-    device xm8 pfet_lvt 49.13 2 11 {out ibias vdd vdd} 0.5
+    device xm8 pfet_lvt 47.16 2 11 {out g8 vdd vdd} 0.5
     # Split the gate capacitor so that no diffusion lies 15 um from its own ring
     foreach unit {1 2 3 4} {
         device xcap_$unit pfet_lvt 45 8 2 {vdd ibias vdd vdd} 0.5
     }
     finish_row
+    set sources_top $floor
+
+    # Place M8's own bias and its gate capacitor, the NMOS pair after a wider gap from the wells
+    # M8's current need not follow xm9 closely, so the diode sits a row away from M8; the NMOS pair
+    # that copies the reference current is placed side by side.
+    start_row 23.6 {n8 0.5 g8 0.5 vdd 0.8 vss 0.8} {ibias 0.5 g8 0.5 n8 0.5}
+    device xm10 pfet_lvt 12 2 1 {n8 ibias vdd vdd} 0.5
+    device xm9 pfet_lvt 7.2 2 1 {g8 g8 vdd vdd} 0.5
+    foreach unit {1 2 3 4} {
+        device xcap8_$unit pfet_lvt 45 8 2 {vdd g8 vdd vdd} 0.5
+    }
+    device xm11 nfet 4 4 1 {n8 n8 vss vss} 2.0
+    device xm12 nfet 4 4 1 {g8 n8 vss vss} 0.5
+    jumper n8
+    finish_row
     set origin {0.0 0.0}
 
     # Place Cc over the current sources
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 53.62 l 53.62]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 60 l 60]
     lassign [cellname list property $cell FIXED_BBOX] left bottom right top
     set plate 0.5
     set mim_x [expr {$plate - $left / 200.0}]
-    set mim_y [expr {($sources + $floor - 1.0) / 2.0}]
+    set mim_y [expr {($sources + $sources_top - 1.0) / 2.0}]
     area $plate [expr {$mim_y + $bottom / 200.0}] $plate [expr {$mim_y + $bottom / 200.0}]
     getcell $cell
     identify xcc
@@ -433,11 +448,33 @@ proc draw_ota {} {
     rect metal2 [expr {$tab_x - 0.15}] [expr {$tab_y - 0.2}] [expr {$tab_x + 0.15}] [expr {$tab_y + 0.2}]
     dict lappend reach zero $tab_y
 
+    # Place the output capacitor over M8's bias, its top plate on the out spine and its bottom plate on vss
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 50 l 50]
+    lassign [cellname list property $cell FIXED_BBOX] out_left out_bottom out_right out_top
+    set out_x [expr {$plate - $out_left / 200.0}]
+    set out_y [expr {($sources_top + $floor - 1.0) / 2.0}]
+    area $plate [expr {$out_y + $out_bottom / 200.0}] $plate [expr {$out_y + $out_bottom / 200.0}]
+    getcell $cell
+    identify xcout
+    puts [format "  xcout at x = %.3f um, y = %.3f um" $out_x $out_y]
+    rect metal4 [expr {$stack - 0.3}] [expr {$out_y - 0.4}] [expr {$plate + 0.6}] [expr {$out_y + 0.4}]
+    rect metal3 [expr {$stack - 0.3}] [expr {$out_y - 0.3}] [expr {$stack + 0.3}] [expr {$out_y + 0.3}]
+    rect via3 [expr {$stack - 0.16}] [expr {$out_y - 0.16}] [expr {$stack + 0.16}] [expr {$out_y + 0.16}]
+    rect via2 [expr {$stack - 0.14}] [expr {$out_y - 0.14}] [expr {$stack + 0.14}] [expr {$out_y + 0.14}]
+    rect metal2 [expr {$stack - 0.15}] [expr {$out_y - 0.2}] [expr {$stack + 0.15}] [expr {$out_y + 0.2}]
+    dict lappend reach out $out_y
+    set tab_x [dict get $spines vss]
+    set tab_y [expr {$out_y - 2.0}]
+    rect metal3 [expr {$tab_x - 0.3}] [expr {$tab_y - 0.3}] [expr {$plate + 0.2}] [expr {$tab_y + 0.3}]
+    rect via2 [expr {$tab_x - 0.14}] [expr {$tab_y - 0.14}] [expr {$tab_x + 0.14}] [expr {$tab_y + 0.14}]
+    rect metal2 [expr {$tab_x - 0.15}] [expr {$tab_y - 0.2}] [expr {$tab_x + 0.15}] [expr {$tab_y + 0.2}]
+    dict lappend reach vss $tab_y
+
     # Enclose the block in a substrate guard ring on vss
-    set ring_left [expr {[dict get $spines zero] - 1.5}]
-    set ring_right [expr {max($row_width, $mim_x + $right / 200.0) + 1.5}]
+    set ring_left [expr {[dict get $spines g8] - 1.5}]
+    set ring_right [expr {max($row_width, $mim_x + $right / 200.0, $out_x + $out_right / 200.0) + 1.5}]
     set ring_bottom -1.5
-    set ring_top [expr {max($floor - 1.0, $mim_y + $top / 200.0) + 1.5}]
+    set ring_top [expr {max($floor - 1.0, $mim_y + $top / 200.0, $out_y + $out_top / 200.0) + 1.5}]
     ring p $ring_left $ring_bottom $ring_right $ring_top
     via1 [dict get $spines vss] $ring_bottom
     dict lappend reach vss $ring_bottom

@@ -10,6 +10,9 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError
+import spiceio
+
+SPICE = Path(__file__).resolve().parent.parent / "spice"
 
 SPECTRUM_PLOT = "Noise Spectral Density Curves"
 
@@ -154,6 +157,85 @@ def estimate(hold, track, period):
     }
 
 
+def instances(text, source="netlist"):
+    """Nets and model of each instance, at the top level (key None) and in each subcircuit."""
+    try:
+        lines = spiceio.logical_lines(text, source)
+    except spiceio.SpiceRunError as error:
+        raise MeasureError(str(error)) from error
+    found, current = {None: {}}, None
+    for _, line in lines:
+        words = line.lower().split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            current = words[1]
+            found[current] = {}
+        elif words[0] == ".ends":
+            current = None
+        elif words[0][0] in "xrm":
+            found[current][words[0]] = [word for word in words[1:] if "=" not in word]
+    return found
+
+
+def _key(fields):
+    """Model and nets of a device, with drain and source (or the two ends of a resistor) unordered."""
+    model, nets = fields[-1], fields[:-1]
+    if len(nets) == 4:
+        return model, nets[1], frozenset((nets[0], nets[2])), nets[3]
+    return model, frozenset(nets[:2]), tuple(nets[2:])
+
+
+def schematic_names(deck, cells, folder=SPICE):
+    """Each extracted device of a drawn block (xota.x93) mapped to its schematic device (xota.xm8).
+
+    An extracted layout names its devices X0, X1 and so on, and a drawn device is split into
+    fingers. Each finger is matched to the device of the block's schematic with the same model
+    and nets. Several schematic devices with the same nets (parallel resistor segments) share one
+    name ending in *, and a finger whose four terminals sit on one net is a dummy. A finger that
+    matches no schematic device is an error, not a name of its own.
+    """
+    top = instances(deck, "deck")[None]
+    blocks = instances(cells, "cells")
+    names = {}
+    for instance, fields in top.items():
+        block = fields[-1] if fields else None
+        path = Path(folder) / f"{block}.spice"
+        if block not in blocks or not path.is_file():
+            continue
+        schematic = instances(path.read_text(), str(path)).get(block)
+        if schematic is None:
+            raise MeasureError(f"{path} holds no subcircuit {block}")
+        if set(blocks[block]) <= set(schematic):
+            continue
+        by_key = {}
+        for name, device in schematic.items():
+            by_key.setdefault(_key(device), []).append(name)
+        for name, device in blocks[block].items():
+            if device[-1].startswith("sky130_fd_pr__cap"):
+                continue
+            nets = device[:-1]
+            if len(nets) == 4 and len(set(nets)) == 1:
+                label = "dummy"
+            else:
+                match = by_key.get(_key(device))
+                if not match:
+                    raise MeasureError(f"{instance}.{name} ({' '.join(device)}) matches no device of the "
+                                       f"schematic {block}")
+                label = match[0] if len(match) == 1 else os.path.commonprefix(match) + "*"
+            names[f"{instance}.{name}"] = f"{instance}.{label}"
+    return names
+
+
+def grouped(powers, names):
+    """Powers summed over the extracted fingers of each schematic device, largest first."""
+    groups = {}
+    for device, power in powers.items():
+        label = names.get(device, device)
+        groups[label] = groups.get(label, 0.0) + power
+    return dict(sorted(groups.items(), key=lambda item: -item[1]))
+
+
 def worst(figures):
     """The largest of named figures, as (name, value)."""
     if not figures:
@@ -178,6 +260,12 @@ def main(argv=None):
         hold = read_raw(folder / "noise_hold.raw")
         track = read_raw(folder / "noise_track.raw")
         result = estimate(hold, track, args.cds_ns * 1e-9)
+        # name the extracted blocks' fingers by their schematic devices
+        for needed in ("run.sp", "cells.spice"):
+            if not (folder / needed).is_file():
+                raise MeasureError(f"missing {folder / needed}, which names the devices")
+        names = schematic_names((folder / "run.sp").read_text(), (folder / "cells.spice").read_text())
+        devices = grouped(result["devices"], names)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -187,7 +275,7 @@ def main(argv=None):
     print(f"noise_hold_uv = {result['hold'] * 1e6:.6g}")
     print(f"noise_track_uv = {result['track'] * 1e6:.6g}")
     print(f"Estimated output noise {result['total'] * 1e6:.1f} uV rms, largest contributions:")
-    for device, power in list(result["devices"].items())[:args.top]:
+    for device, power in list(devices.items())[:args.top]:
         print(f"  {device:32s} {math.sqrt(power) * 1e6:7.1f} uV")
     return 0
 

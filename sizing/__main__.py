@@ -26,9 +26,9 @@ def parser():
         options.add_argument(f"--{choice.name}", choices=sorted(choice.options), default=design.FIXED[choice.name],
                              help=f"fixed for the whole search (default {design.FIXED[choice.name]})")
     options.add_argument("--guard", action="store_true",
-                         help="no error but the binding one may pass max(0, its error at the start point); with "
-                              "--may-miss only the named specifications may keep a miss, and every other must reach "
-                              "its target")
+                         help="no error may pass max(0, its error at the start point), and no corner of the "
+                              "binding one its worst at the start; with --may-miss only the named specifications may "
+                              "keep a miss, and every other must reach its target")
     options.add_argument("--may-miss", nargs="+", metavar="SPEC",
                          help="with --guard, the specifications that may keep the miss that they have at the start "
                               "point; without it every specification may")
@@ -89,10 +89,11 @@ def main(argv=None):
     print(f"fixed  {'  '.join(f'{name}={option}' for name, option in fixed.items())}")
     print(f"start  {show(values)}")
     if args.guard and args.may_miss is None:
-        print("guard  no error may pass max(0, its error at the start point)")
+        print("guard  no error may pass max(0, its error at the start point), nor any corner of the binding one its "
+              "worst there")
     elif args.guard:
-        print(f"guard  no error of {', '.join(args.may_miss)} may pass max(0, its error at the start point); "
-              "every other must reach its target")
+        print(f"guard  no error of {', '.join(args.may_miss)} may pass max(0, its error at the start point), nor any "
+              "corner of the binding one its worst there; every other must reach its target")
     evaluator = Evaluator(args.corners, args.modes, Path(args.workdir), args.jobs)
     records = {}
 

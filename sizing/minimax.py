@@ -14,9 +14,10 @@ GUARD = 10.0
 class Search:
     """x* = argmin max e_i(x) by Nelder-Mead, with a bounded count of evaluations.
 
-    With `guard`, every specification and corner but the one that binds at the
-    start point gets an allowance: 0 (its target), or max(0, e_i(start)) for
-    the specifications named in `may_miss`. A point where any error passes its
+    With `guard`, every specification and corner gets an allowance: 0 (its
+    target), or max(0, e_i(start)) for the specifications named in `may_miss`,
+    and for the specification that binds at the start point, max(0, its worst
+    error there) at each of its corners. A point where any error passes its
     allowance scores GUARD + the largest excess, so while a row that the sizes
     can't bring to target binds, the search first brings every other row to its
     target and then may not buy its gain by letting a met row miss or a missed
@@ -43,8 +44,11 @@ class Search:
         if not self.guard or error >= errors.FAILED:
             return error, spec, corner, error
         if self.allowance is None:
-            self.allowance = {(name, where): self.start_allowance(name, value)
-                              for name, where, value in items if name != spec}
+            # The binding row may move between its corners, but no corner of it may pass its worst
+            # at the start; without this bound a point past another row's allowance would score
+            # by that excess alone, and the binding row could grow unseen.
+            self.allowance = {(name, where): max(0.0, error) if name == spec else self.start_allowance(name, value)
+                              for name, where, value in items}
         excess = [(errors.clean(value) - self.allowance[(name, where)], name, where)
                   for name, where, value in items if (name, where) in self.allowance]
         if not excess:

@@ -153,23 +153,6 @@ def test_settle_curves_refuse_a_record_without_ready_or_holds():
         datasheet.settle_curves(settle_record(), "settle.dat", 80e-9, 2e-6, 3)
 
 
-# noise breakdown
-
-def test_fingers_of_an_extracted_device_are_summed():
-    print("noise contributions by device")
-    powers = {"xota.x0": 1e-9, "xota.x1": 2e-9, "xota.x2": 3e-9, "xota.x3": 4e-9, "xota.x4": 0.5e-9,
-              "xsampler.xmaz1": 5e-9, "rvin": 0.1e-9}
-    groups = datasheet.finger_groups(powers, (CASES / "datasheet_deck.sp").read_text(),
-                                     (CASES / "datasheet_cells.spice").read_text())
-    assert list(groups) == ["xota nfet_01v8 g=first out/vss (3)", "xsampler.xmaz1", "xota res_high_po_0p35 first/mid",
-                            "xota nfet_01v8_lvt g=mirror first/vss", "rvin"]
-    assert groups["xota nfet_01v8 g=first out/vss (3)"] == pytest.approx(6e-9)
-    assert sum(groups.values()) == pytest.approx(sum(powers.values()))
-    with pytest.raises(datasheet.DatasheetError, match="no device x9"):
-        datasheet.finger_groups({"xota.x9": 1e-9}, (CASES / "datasheet_deck.sp").read_text(),
-                                (CASES / "datasheet_cells.spice").read_text())
-
-
 # missing data
 
 def empty_run(tmp_path):

@@ -75,7 +75,7 @@ def test_the_guard_keeps_met_rows_met_and_missed_rows_no_worse():
     assert (spec, corner) == ("noise", "tt/fast")
     assert search.allowance[("memory", "tt/fast")] == 0.0
     assert search.allowance[("gain", "tt/fast")] == pytest.approx(0.099)
-    assert ("noise", "tt/fast") not in search.allowance
+    assert search.allowance[("noise", "tt/fast")] == pytest.approx(0.56)
     assert any("guard: memory at tt/fast" in line for line in lines)
 
 
@@ -129,3 +129,17 @@ def test_a_point_seen_before_is_not_evaluated_again():
     search = Search(cone, max_evaluations=3, report=lambda line: None)
     assert search.objective([0.5, 0.5]) == search.objective([0.5, 0.5])
     assert search.count == 1
+
+
+def test_the_binding_row_may_not_grow_while_another_row_is_past_its_allowance():
+    def unseen(x):
+        """Settling binds at the start; noise, which must reach its target, falls as settling grows."""
+        a = x[0]
+        return [("settle", "fs_hot/fast", 0.17 + 40 * a), ("noise", "ff_hot/slow", 0.09 - 0.05 * a)]
+
+    search = Search(unseen, guard=True, may_miss=["gain"], report=lambda line: None)
+    start = search.score(unseen([0.0]))
+    worse = search.score(unseen([0.5]))
+    assert search.allowance[("settle", "fs_hot/fast")] == pytest.approx(0.17)
+    assert (worse[1], worse[2]) == ("settle", "fs_hot/fast")
+    assert worse[0] > start[0]

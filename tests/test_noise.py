@@ -108,3 +108,40 @@ def test_device_names():
     assert noise.device_name("onoise_r.xota.xrz1.x0.rbody") == "xota.xrz1"
     assert noise.device_name("onoise_rvin") == "rvin"
     assert noise.device_name("onoise.m.xota.x12.msky130_fd_pr__pfet_01v8_lvt") == "xota.x12"
+
+
+# names of the extracted fingers
+
+def test_fingers_of_an_extracted_device_take_its_schematic_name():
+    print("noise contributions by schematic device, from an extracted block")
+    deck = (CASES / "datasheet_deck.sp").read_text()
+    cells = (CASES / "datasheet_cells.spice").read_text()
+    names = noise.schematic_names(deck, cells, CASES / "noise_schematic")
+    assert names == {"xota.x0": "xota.xm7", "xota.x1": "xota.xm7", "xota.x2": "xota.xm7", "xota.x3": "xota.xrz*",
+                     "xota.x4": "xota.xm4"}
+    powers = {"xota.x0": 1e-9, "xota.x1": 2e-9, "xota.x2": 3e-9, "xota.x3": 4e-9, "xota.x4": 0.5e-9,
+              "xsampler.xmaz1": 5e-9, "rvin": 0.1e-9}
+    groups = noise.grouped(powers, names)
+    assert list(groups) == ["xota.xm7", "xsampler.xmaz1", "xota.xrz*", "xota.xm4", "rvin"]
+    assert groups["xota.xm7"] == pytest.approx(6e-9)
+    assert sum(groups.values()) == pytest.approx(sum(powers.values()))
+
+
+def test_a_schematic_netlist_keeps_its_names():
+    deck = (CASES / "datasheet_deck.sp").read_text()
+    cells = (CASES / "noise_schematic" / "ota.spice").read_text()
+    assert noise.schematic_names(deck, cells, CASES / "noise_schematic") == {}
+
+
+def test_a_finger_that_matches_no_schematic_device_fails():
+    deck = (CASES / "datasheet_deck.sp").read_text()
+    cells = (CASES / "noise_extracted_slip.spice").read_text()
+    with pytest.raises(MeasureError, match="xota.x1 .* matches no device of the schematic ota"):
+        noise.schematic_names(deck, cells, CASES / "noise_schematic")
+
+
+def test_the_printout_needs_the_netlists(rc_raw, tmp_path, capsys):
+    for name in ("noise_hold.raw", "noise_track.raw"):
+        shutil.copy(rc_raw, tmp_path / name)
+    assert noise.main(["--dir", str(tmp_path), "--cds-ns", "80"]) == 1
+    assert "missing" in capsys.readouterr().err

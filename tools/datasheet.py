@@ -26,7 +26,6 @@ from measure import MeasureError, held, loop, noise, wrdata  # noqa: E402
 from measure.post import judged_holds  # noqa: E402
 from measure.waveform import value_at  # noqa: E402
 from model import ModelError, equations, linearity  # noqa: E402
-import spiceio  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "ibahold"
 DOC = ROOT / "doc"
@@ -329,65 +328,14 @@ def loop_plot(run, config, target):
     save(figure, target)
 
 
-def spice_lines(text):
-    """Lines of a SPICE file with continuations joined and comments dropped."""
-    try:
-        lines = spiceio.logical_lines(text)
-    except spiceio.SpiceRunError as error:
-        raise DatasheetError(str(error)) from error
-    return [line for _, line in lines if line.strip() and not line.lstrip().startswith("*")]
-
-
-def instances(text):
-    """Nets and parameters of each instance, at the top level and in each subcircuit."""
-    found, current = {None: {}}, None
-    for line in spice_lines(text):
-        words = line.lower().split()
-        if words[0] == ".subckt":
-            current = words[1]
-            found[current] = {}
-        elif words[0] == ".ends":
-            current = None
-        elif words[0][0] in "xrcm":
-            found[current][words[0]] = [word for word in words[1:] if "=" not in word]
-    return found
-
-
-def finger_groups(powers, deck, cells):
-    """Powers by device, with the unnamed devices of an extracted block summed by kind and nets.
-
-    An extracted layout names its devices X0, X1 and so on, and a drawn device is split into
-    fingers that share their nets, so each group is one device of the schematic.
-    """
-    top = instances(deck)[None]
-    blocks = instances(cells)
-    groups = {}
-    for device, power in powers.items():
-        parts = device.split(".")
-        label = device
-        if len(parts) == 2 and parts[0] in top and re.fullmatch(r"x\d+", parts[1]):
-            fields = blocks.get(top[parts[0]][-1], {}).get(parts[1])
-            if fields is None:
-                raise DatasheetError(f"no device {parts[1]} in block {top[parts[0]][-1]} of the run's netlist")
-            model = fields[-1].replace("sky130_fd_pr__", "")
-            nets = fields[:-1]
-            if len(nets) == 4:
-                label = f"{parts[0]} {model} g={nets[1]} {'/'.join(sorted((nets[0], nets[2])))}"
-            else:
-                label = f"{parts[0]} {model} {'/'.join(sorted(nets[:2]))}"
-        count, total = groups.get(label, (0, 0.0))
-        groups[label] = (count + 1, total + power)
-    named = {(label if count == 1 else f"{label} ({count})"): total for label, (count, total) in groups.items()}
-    return dict(sorted(named.items(), key=lambda item: -item[1]))
-
-
 def noise_contributions(folder, period):
     """Total in V rms and the largest contributions by device, from the estimate's own breakdown."""
     hold = noise.read_raw(require(folder / "noise_hold.raw"))
     track = noise.read_raw(require(folder / "noise_track.raw"))
     result = noise.estimate(hold, track, period)
-    groups = finger_groups(result["devices"], require(folder / "run.sp").read_text(),
-                           require(folder / "cells.spice").read_text())
+    # the same names as the testbench's printout: each extracted finger under its schematic device
+    names = noise.schematic_names(require(folder / "run.sp").read_text(), require(folder / "cells.spice").read_text())
+    groups = noise.grouped(result["devices"], names)
     return result["total"], [(label, math.sqrt(power)) for label, power in list(groups.items())[:NOISE_DEVICES]]
 
 
