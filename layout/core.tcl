@@ -406,6 +406,8 @@ proc draw_ota {} {
     # Place M8's own bias and its gate capacitor, the NMOS pair after a wider gap from the wells
     # M8's current need not follow xm9 closely, so the diode sits a row away from M8; the NMOS pair
     # that copies the reference current is placed side by side.
+    # M8's current need not follow xm9 closely, so the diode sits a row away from M8; the NMOS pair
+    # that copies the reference current is placed side by side.
     start_row 23.6 {n8 0.5 g8 0.5 vdd 0.8 vss 0.8} {ibias 0.5 g8 0.5 n8 0.5}
     device xm10 pfet_lvt 12 2 1 {n8 ibias vdd vdd} 0.5
     device xm9 pfet_lvt 7.2 2 1 {g8 g8 vdd vdd} 0.5

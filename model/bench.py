@@ -96,7 +96,9 @@ def report_parameters(parameters):
         ("x_hold_1p2", np.interp(1.2, parameters.vout_table, parameters.x_table), "V", "X holding 1.2 V"),
         ("slew_rise", parameters.slew_rise * 1e-6, "V/us", "rising slew rate"),
         ("slew_fall", parameters.slew_fall * 1e-6, "V/us", "falling slew rate"),
-        ("tau", parameters.tau * 1e9, "ns", "linear settling time constant"),
+        ("tau", parameters.tau * 1e9, "ns", "linear settling time constant of small steps"),
+        ("tau_rise", parameters.tau_rise * 1e9, "ns", "the same after a large rise has slewed"),
+        ("tau_fall", parameters.tau_fall * 1e9, "ns", "the same after a large fall has slewed"),
         ("tail_share", parameters.tail_share * 1e6, "ppm", "share of the step in the slow doublet"),
         ("tail_tau", parameters.tail_tau * 1e9, "ns", "doublet time constant"),
         ("share", parameters.share, "", "Cs/(Cs+Cp), share of a vb step that reaches X"),
@@ -123,11 +125,14 @@ def noise_figure(setting, mode, progress):
         hold = noise.read_raw(folder / "noise_hold.raw")
         track = noise.read_raw(folder / "noise_track.raw")
         result = noise.estimate(hold, track, circuit.MODES[mode]["settle"])
+        # each extracted finger under its schematic device, as the noise testbench prints them
+        body = (blocks.ROOT / "benches" / "noise.body.sp").read_text()
+        devices = noise.grouped(result["devices"], noise.schematic_names(body, setting.netlist.read_text()))
     except MeasureError as error:
         raise ModelError(str(error)) from error
     print(f"Noise estimate from .noise of the hold and track loops with kT/C, at {setting.temp:g} C:")
     print(f"  hold {result['hold'] * 1e6:.1f} uV, track {result['track'] * 1e6:.1f} uV, largest contributions:")
-    for device, power in list(result["devices"].items())[:6]:
+    for device, power in list(devices.items())[:6]:
         print(f"    {device:32s} {math.sqrt(power) * 1e6:7.1f} uV")
     if setting.temp != NOISE_TEMP:
         print(f"note: noise_uv is estimated at {setting.temp:g} C, the temperature of this run, "

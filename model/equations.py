@@ -26,6 +26,8 @@ class Parameters:
     slew_rise: float
     slew_fall: float
     tau: float
+    tau_rise: float
+    tau_fall: float
     tail_share: float
     tail_tau: float
 
@@ -51,7 +53,7 @@ class Parameters:
             value = np.asarray(getattr(self, field.name), dtype=float)
             if value.size == 0 or not np.all(np.isfinite(value)):
                 raise ModelError(f"parameter {field.name} is missing or not finite")
-        positive = ("slew_rise", "slew_fall", "tau", "tail_tau", "share", "capacitance", "release", "flip",
+        positive = ("slew_rise", "slew_fall", "tau", "tau_rise", "tau_fall", "tail_tau", "share", "capacitance", "release", "flip",
                     "period", "settle")
         for name in positive:
             if not getattr(self, name) > 0:
@@ -119,11 +121,15 @@ def final_value(parameters, sampled):
     return final
 
 
-def settling(start, final, elapsed, slew_rise, slew_fall, tau):
-    """Output after `elapsed` seconds of slewing, then linear settling, from `start` towards `final`."""
+def settling(start, final, elapsed, slew_rise, slew_fall, tau, tau_fall=None):
+    """Output after `elapsed` seconds of slewing, then linear settling, from `start` towards `final`.
+
+    `tau` is the linear time constant of a rise, and of a fall too unless `tau_fall` is given.
+    """
     start, final, elapsed = np.broadcast_arrays(*(np.asarray(item, dtype=float) for item in (start, final, elapsed)))
     error = final - start
     rate = np.where(error >= 0, slew_rise, slew_fall)
+    tau = np.where(error >= 0, tau, tau if tau_fall is None else tau_fall)
     direction = np.sign(error)
     linear_error = rate * tau
     slewing = np.maximum(np.abs(error) - linear_error, 0.0) / rate
@@ -139,7 +145,8 @@ def held(parameters, sampled, instant=None):
     instant = parameters.settle if instant is None else instant
     final = final_value(parameters, sampled)
     elapsed = instant - parameters.flip
-    output = settling(parameters.x_track, final, elapsed, parameters.slew_rise, parameters.slew_fall, parameters.tau)
+    output = settling(parameters.x_track, final, elapsed, parameters.slew_rise, parameters.slew_fall,
+                      parameters.tau_rise, parameters.tau_fall)
 
     # add the doublet and the droop
     output = output + parameters.tail_share * (final - parameters.x_track) * math.exp(-elapsed / parameters.tail_tau)

@@ -6,6 +6,9 @@ from model import ModelError
 
 LARGE_STEP = 0.1
 TAIL_TAUS = np.geomspace(5e-9, 20e-6, 400)
+# A best fit at an end of TAIL_TAUS that moves the output by less than this within the tail windows
+# is taken as no slow part: a fifth of the 0.25 mV by which the agreement row judges the model.
+TAIL_FLOOR = 50e-6
 
 
 def crossing_time(time, signal, level):
@@ -71,6 +74,13 @@ def doublet(responses, starts, ends, droops):
             best = (error, solution[0], tau)
     _, share, tau = best
     if tau in (TAIL_TAUS[0], TAIL_TAUS[-1]):
+        # A best fit at an end of the range is no time constant of the circuit: a drift within the windows
+        # at the long end, the fast part's last residue at the short one. When that tail moves the output
+        # by less than TAIL_FLOOR within the windows, the responses hold no slow part and the model takes none.
+        moved = max(abs(share * size) * abs(np.exp(-time[0] / tau) - np.exp(-time[-1] / tau))
+                    for size, time, _ in pieces)
+        if moved < TAIL_FLOOR:
+            return 0.0, float(tau)
         raise ModelError(f"the slow settling time constant {tau:.3g} s lies at the end of its search range")
     return float(share), float(tau)
 
@@ -92,6 +102,16 @@ def settling_parameters(responses, droop_rate):
     slew_fall = slew_rate(biggest_fall[1], biggest_fall[2])
     tau = float(np.mean([time_constant(time, vout, size) for size, time, vout in smalls]))
 
+    # Each direction's large step settles with a time constant of its own once it has slewed: the
+    # rise to 1.2 V settled about 1.5 times faster than the small steps at tt and at fs_hot, and one
+    # time constant for both put the model 0.63 mV off at 1.2 V at fs_hot. Each is fitted from just
+    # after the hand-over from slewing down to 0.1 percent of the step.
+    def after_slewing(size, time, vout, rate):
+        return time_constant(time, vout, size, high=min(0.3, 2 * rate * tau / abs(size)), low=1e-3)
+
+    tau_rise = after_slewing(*biggest_rise, slew_rise)
+    tau_fall = after_slewing(*biggest_fall, slew_fall)
+
     # fit the tail once the fast part has died away
     large = rises + falls
     starts, ends, droops = [], [], []
@@ -101,4 +121,5 @@ def settling_parameters(responses, droop_rate):
         ends.append(time[-1])
         droops.append(droop_rate(vout[-1]))
     share, tail_tau = doublet(large, starts, ends, droops)
-    return {"slew_rise": slew_rise, "slew_fall": slew_fall, "tau": tau, "tail_share": share, "tail_tau": tail_tau}
+    return {"slew_rise": slew_rise, "slew_fall": slew_fall, "tau": tau, "tau_rise": tau_rise, "tau_fall": tau_fall,
+            "tail_share": share, "tail_tau": tail_tau}

@@ -24,7 +24,7 @@ xcap vdd ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=360 l=8 nf=8   $ about 20 p
 
 * Output stage
 xm7 out first vss vss sky130_fd_pr__nfet_01v8 w=277.68 l=1 nf=12 ad=40.2636 as=40.2636 pd=281.16 ps=281.16   $ 1.6 times the width of the six-corner search with 1.6 times its current, to keep the non-dominant pole against the output capacitor; l=1 for gain
-xm8 out g8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=518.76 l=2 nf=11 ad=82.0584 as=82.0584 pd=569.4 ps=569.4   $ 72 times xm9, about 360 uA; narrower than with the shared gate for a lower gm8, wide enough to stay saturated at 1.2 V out at the fs crossing
+xm8 out g8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=518.76 l=2 nf=11 ad=82.0584 as=82.0584 pd=569.4 ps=569.4   $ 72 times xm9, about 360 uA; narrower than with the shared gate for a lower gm8; 600 and 700 um, tried for headroom at 1.2 V out at the fs crossing, raised memory there to 0.11 and 0.13 mV
 
 * Nulling resistor
 * The kit's res_high_po_0p35 wrapper ignores mult, so the six segments are separate instances.

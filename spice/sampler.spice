@@ -10,8 +10,8 @@ xcs4 x vb sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * auto-zero switch
 * A transmission gate is used because at ss_cold and 1.62 V an NMOS alone has 0.3 V of overdrive at x.
-xmaz1 x p1e vout vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 um so that the track loop recovers from a full-scale hold within the track phase at ss_hot and at the fs crossing, set by hand after the six-corner search, whose 7.52 um missed the memory row at fs_hot (design notes, six-corner sizing run)
-xmaz2 x p1eb vout vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cancels part of the NMOS charge
+xmaz1 x p1e vout vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 um so that the track loop recovers from a full-scale hold within the track phase at the fs crossing: with the OTA's 5 pF output capacitor and 7.2 pF Cc, 10 um read 0.131 mV of memory at fs_hot, 12 um 0.105, 14 um 0.094 and 16 um 0.087 mV (design notes, output noise with the unused supply current)
+xmaz2 x p1eb vout vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cancels part of the NMOS charge
 
 * common-mode filter, about 200 kohm and 20 pF
 xrf1 vcm rf1 vss sky130_fd_pr__res_high_po_0p35 l=50

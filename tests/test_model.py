@@ -23,6 +23,8 @@ def parameters(**changes):
         slew_rise=20e6,
         slew_fall=20e6,
         tau=5e-9,
+        tau_rise=5e-9,
+        tau_fall=5e-9,
         tail_share=0.0,
         tail_tau=100e-9,
         levels=levels,
@@ -37,6 +39,10 @@ def parameters(**changes):
         settle=80e-9,
     )
     values.update(changes)
+    # a time constant given alone holds for both directions of a large step as well
+    for name in ("tau_rise", "tau_fall"):
+        if "tau" in changes and name not in changes:
+            values[name] = changes["tau"]
     return equations.Parameters(**values).check()
 
 
@@ -98,6 +104,48 @@ def test_extraction_recovers_the_doublet():
     assert found["tail_tau"] == pytest.approx(120e-9, rel=0.05)
     assert found["slew_rise"] == pytest.approx(30e6, rel=0.02)
     assert found["tau"] == pytest.approx(4e-9, rel=0.05)
+
+
+def steps_with_tail(share, tau):
+    time = np.linspace(0, 600e-9, 6001)
+    responses = []
+    for size in (0.6, -0.6, 0.01, -0.01):
+        fast = equations.settling(0.6, 0.6 + size, time, 30e6, 30e6, 4e-9)
+        responses.append((size, time, fast + share * size * np.exp(-time / tau)))
+    return responses
+
+
+def test_responses_without_a_slow_part_give_no_doublet():
+    found = extract.settling_parameters(steps_with_tail(0.0, 120e-9), lambda vout: 0.0)
+    print(found)
+    assert found["tail_share"] == 0.0
+    assert found["tau"] == pytest.approx(4e-9, rel=0.05)
+
+
+def test_a_drift_that_moves_the_output_is_not_taken_as_none():
+    # 2e-4 of a 0.6 V step over 100 us moves the output by about 0.6 uV a microsecond, 0.3 uV in the window
+    assert extract.settling_parameters(steps_with_tail(2e-4, 100e-6), lambda vout: 0.0)["tail_share"] == 0.0
+    # 0.1 of it over 100 us moves it by about 150 uV there, which no time constant of the range fits
+    with pytest.raises(ModelError, match="end of its search range"):
+        extract.settling_parameters(steps_with_tail(0.1, 100e-6), lambda vout: 0.0)
+
+
+def test_each_direction_of_a_large_step_keeps_its_own_time_constant():
+    time = np.linspace(0, 600e-9, 60001)
+    responses = [(0.6, time, equations.settling(0.6, 1.2, time, 30e6, 30e6, 2.5e-9)),
+                 (-0.6, time, equations.settling(1.2, 0.6, time, 30e6, 30e6, 5e-9)),
+                 (0.01, time, equations.settling(0.6, 0.61, time, 30e6, 30e6, 5e-9)),
+                 (-0.01, time, equations.settling(0.61, 0.6, time, 30e6, 30e6, 5e-9))]
+    found = extract.settling_parameters(responses, lambda vout: 0.0)
+    print(found)
+    assert found["tau"] == pytest.approx(5e-9, rel=0.02)
+    assert found["tau_rise"] == pytest.approx(2.5e-9, rel=0.05)
+    assert found["tau_fall"] == pytest.approx(5e-9, rel=0.05)
+    fast_rise = parameters(tau_rise=2.5e-9, slew_rise=30e6, slew_fall=30e6)
+    slow_rise = parameters(slew_rise=30e6, slew_fall=30e6)
+    # the rise to 1.2 V has settled further by 40 ns with the shorter time constant
+    assert abs(float(equations.held(fast_rise, 1.2, 40e-9) - equations.final_value(fast_rise, 1.2))) < \
+        abs(float(equations.held(slow_rise, 1.2, 40e-9) - equations.final_value(slow_rise, 1.2)))
 
 
 def test_extraction_needs_every_kind_of_step():
