@@ -150,7 +150,7 @@ The table gives the figure of each row at each corner, and the testbench that ma
    * - function_tt
      - <= 12
      - mV
-     - 2.965
+     - 4.44
      -
      -
      -
@@ -161,95 +161,95 @@ The table gives the figure of each row at each corner, and the testbench that ma
    * - function
      - <= 12
      - mV
-     - 2.965
-     - 1.993
-     - 2.104
-     - 4.049
-     - 4.014
-     - 2.023
+     - 4.44
+     - 3.043
+     - 3.17
+     - 5.854
+     - 5.832
+     - 3.042
      - function
      - extracted bootswitch and ota, other blocks schematic
    * - settle_fast
      - <= 0.5
      - mV
-     - 0.1015
-     - 0.1374
-     - 0.1467
-     - 0.06983
-     - 0.1153
-     - 0.3098
+     - 0.03263
+     - 0.03611
+     - 0.1802
+     - 0.03128
+     - 0.03036
+     - 0.09307
      - settle_fast
      - extracted bootswitch and ota, other blocks schematic
    * - settle_slow
      - <= 0.5
      - mV
-     - 0.08127
-     - 0.1167
-     - 0.1261
-     - 0.04999
-     - 0.08026
-     - 0.1371
+     - 0.02513
+     - 0.0146
+     - 0.01621
+     - 0.02491
+     - 0.02739
+     - 0.02908
      - settle_slow
      - extracted bootswitch and ota, other blocks schematic
    * - pm_hold_fast
      - >= 55
      - deg
-     - 77.29
-     - 83.4
-     - 76.58
-     - 77.56
-     - 71.95
-     - 76.06
+     - 75.29
+     - 79.82
+     - 75.21
+     - 74.93
+     - 72.01
+     - 75.86
      - loop_fast
      - extracted bootswitch and ota, other blocks schematic
    * - pm_hold_slow
      - >= 55
      - deg
-     - 74.79
-     - 77.55
-     - 71.44
-     - 76.67
-     - 70.11
-     - 70.9
+     - 78.93
+     - 80.38
+     - 75.82
+     - 81
+     - 75.81
+     - 75.92
      - loop_slow
      - extracted bootswitch and ota, other blocks schematic
    * - pm_track_fast
      - >= 45
      - deg
-     - 66.57
-     - 69.63
-     - 63.42
-     - 67.54
-     - 60.67
-     - 63.88
+     - 68.7
+     - 72.2
+     - 67.51
+     - 68.75
+     - 64.8
+     - 68.92
      - loop_fast
      - extracted bootswitch and ota, other blocks schematic
    * - pm_track_slow
      - >= 45
      - deg
-     - 67.62
-     - 70.45
-     - 63.04
-     - 69.98
-     - 61.75
-     - 62.71
+     - 75.17
+     - 76.86
+     - 71.43
+     - 77.58
+     - 71.22
+     - 71.7
      - loop_slow
      - extracted bootswitch and ota, other blocks schematic
    * - startup
      - <= 5
      - us
-     - 1.2
-     - 2
-     - 1.2
-     - 1.2
-     - 1.4
-     - 1.4
+     - 3.6
+     - 4.8
+     - 4.2
+     - 3.2
+     - 3.2
+     - 3.8
      - startup
      - extracted bootswitch and ota, other blocks schematic
    * - offset
      - >= -12 and <= 12
      - mV
-     - 2.696 to 2.755
+     - 4.147 to 4.199
      -
      -
      -
@@ -264,14 +264,14 @@ The table gives the figure of each row at each corner, and the testbench that ma
      -
      -
      -
-     - 0.1209
+     - 0.008653
      -
      - droop
      - extracted bootswitch and ota, other blocks schematic
    * - supply_fast
      - <= 0.7
      - mA
-     - 0.4576
+     - 0.6164
      -
      -
      -
@@ -282,7 +282,7 @@ The table gives the figure of each row at each corner, and the testbench that ma
    * - supply_slow
      - <= 0.16
      - mA
-     - 0.1049
+     - 0.1438
      -
      -
      -
@@ -293,56 +293,56 @@ The table gives the figure of each row at each corner, and the testbench that ma
    * - noise_fast
      - <= 120
      - uV
-     - 168.7
+     - 117.5
      -
-     - 161
+     - 110.1
      -
-     - 176.9
+     - 126
      -
      - model_fast
      - behavioural model, parameters from block simulations of extracted bootswitch and ota, other blocks schematic
    * - noise_slow
      - <= 120
      - uV
-     - 167.8
+     - 120.3
      -
-     - 159.6
+     - 112.6
      -
-     - 177.2
+     - 129.1
      -
      - model_slow
      - behavioural model, parameters from block simulations of extracted bootswitch and ota, other blocks schematic
    * - model_fast
      - <= 0.25
      - mV
-     - 0.01621
-     - 0.04973
-     - 0.02855
-     - 0.02974
-     - 0.04042
-     - 0.2214
+     - 0.04083
+     - 0.02962
+     - 0.1608
+     - 0.06161
+     - 0.07218
+     - 0.07556
      - model_fast
      - behavioural model, parameters from block simulations of extracted bootswitch and ota, other blocks schematic
    * - model_slow
      - <= 0.25
      - mV
-     - 0.02571
-     - 0.04849
-     - 0.04193
-     - 0.03011
-     - 0.04347
-     - 0.04556
+     - 0.03313
+     - 0.02611
+     - 0.0178
+     - 0.05626
+     - 0.06007
+     - 0.08359
      - model_slow
      - behavioural model, parameters from block simulations of extracted bootswitch and ota, other blocks schematic
    * - sfdr
      - >= 66
      - dBc
-     - 89.08
-     - 84.46
+     - 89.17
+     - 84.44
      - 82.29
-     - 94.74
-     - 89.59
-     - 83.13
+     - 94.7
+     - 89.62
+     - 82.35
      - model_fast
      - behavioural model, parameters from block simulations of extracted bootswitch and ota, other blocks schematic
    * - ctrl_bench
@@ -403,34 +403,34 @@ The table gives the figure of each row at each corner, and the testbench that ma
    * - memory
      - <= 0.1
      - mV
-     - 0.02844
-     - 0.03605
-     - 0.03873
-     - 0.01896
-     - 0.02848
-     - 0.07105
+     - 0.004728
+     - 0.00926
+     - 0.01755
+     - 0.006373
+     - 0.005562
+     - 0.08733
      - function
      - extracted bootswitch and ota, other blocks schematic
    * - vcmf_ready
      - <= 1
      - mV
-     - 0.006772
-     - 0.01617
-     - 0.01104
-     - 0.006191
-     - 0.0002486
-     - 0.0112
+     - 0.003946
+     - 0.004375
+     - 0.007688
+     - 0.009073
+     - 0.0002372
+     - 0.008767
      - startup
      - extracted bootswitch and ota, other blocks schematic
    * - mode
      - <= 6.4
      - us
      - 3.078
+     - 3.878
+     - 4.278
      - 3.078
      - 3.078
-     - 3.078
-     - 3.078
-     - 3.678
+     - 5.878
      - mode
      - extracted bootswitch and ota, other blocks schematic
    * - mode_ready
@@ -447,12 +447,12 @@ The table gives the figure of each row at each corner, and the testbench that ma
    * - phase_nonoverlap
      - >= 0.5
      - ns
-     - 1.091
-     - 1.628
-     - 1.586
-     - 0.7531
-     - 0.8775
-     - 1.358
+     - 1.113
+     - 1.664
+     - 1.612
+     - 0.7718
+     - 0.8945
+     - 1.379
      - phases
      - extracted bootswitch and ota, other blocks schematic
    * - phase_nonoverlap_max
@@ -460,42 +460,42 @@ The table gives the figure of each row at each corner, and the testbench that ma
      - ns
      - 1.193
      - 1.746
-     - 1.783
-     - 0.7901
-     - 0.9783
+     - 1.784
+     - 0.7903
+     - 0.9785
      - 1.54
      - phases
      - extracted bootswitch and ota, other blocks schematic
    * - phase_p1e_lead
      - >= 0.3
      - ns
-     - 0.7913
-     - 1.118
-     - 1.163
-     - 0.5283
-     - 0.6567
-     - 1.017
+     - 0.7831
+     - 1.104
+     - 1.154
+     - 0.5207
+     - 0.6496
+     - 1.01
      - phases
      - extracted bootswitch and ota, other blocks schematic
    * - noise_estimate_fast
      - <= 120
      - uV
-     - 168.7
+     - 117.5
      -
-     - 161
+     - 110.1
      -
-     - 176.9
+     - 126
      -
      - noise_fast
      - extracted bootswitch and ota, other blocks schematic
    * - noise_estimate_slow
      - <= 120
      - uV
-     - 167.8
+     - 120.3
      -
-     - 159.6
+     - 112.6
      -
-     - 177.2
+     - 129.1
      -
      - noise_slow
      - extracted bootswitch and ota, other blocks schematic
@@ -507,11 +507,11 @@ The table gives the figure of each row at each corner, and the testbench that ma
      -
      -
      -
-     - 0.1493 to 0.3098
+     - 0.09307 to 0.1158
      - settle_fast
      - extracted bootswitch and ota, other blocks schematic
 
-Run: ``signoff run signoff/ibahold.toml`` on commit 5913964.
+Run: ``signoff run signoff/ibahold.toml`` on commit 8a89807.
 
 The Source column names what each row was computed from. Transistor rows use the extracted layouts of the OTA and the boosted switch, and the schematics of the other blocks, with junction areas on every device and estimated wire capacitance on the longer nets. The control logic is simulated as transistors of its synthesized netlist in the testbenches in which it acts (``mode``, ``startup``, ``supply_fast`` and ``supply_slow``). The others run the analog core with its ``fast`` and ``ready`` inputs driven as the logic drives them, each through 1 kohm. Rows of the model testbenches come from the behavioural model, whose parameters are taken from block simulations at the same corner. Its rows model_fast and model_slow compare it with the analog core on transistors at nine input levels, a record in which the logic does not act.
 
@@ -520,30 +520,30 @@ Noise
 
 ngspice has no periodic noise analysis, so every noise figure of this circuit is an estimate from ``.noise`` and kT/C. It adds the output noise of the hold loop to the sampled noise of the track loop, with the low-frequency noise that the auto-zero stores weighted for correlated double sampling.
 
-The specification states noise at 105 C. The model testbenches therefore take noise_uv at 105 C at tt, ss_hot and ff_hot (rows noise_fast and noise_slow), and so do the noise testbenches (rows noise_estimate_fast and noise_estimate_slow). At ss_cold and ff_cold the model testbenches print noise_uv at their own temperature, which no row judges. The estimate is above the specification's 120 uV.
+The specification states noise at 105 C. The model testbenches therefore take noise_uv at 105 C at tt, ss_hot and ff_hot (rows noise_fast and noise_slow), and so do the noise testbenches (rows noise_estimate_fast and noise_estimate_slow). At ss_cold and ff_cold the model testbenches print noise_uv at their own temperature, which no row judges. The estimate meets the specification's 120 uV at tt and ss_hot in fast mode and at ss_hot in slow mode, and misses it at ff_hot in both modes and at tt in slow mode; ``signoff/pending`` gives the reasons.
 
 .. figure:: noise_tt.png
 
-   The ten largest contributions by device, fast mode, tt and 105 C (``spec/noise_fast/tt_temp_105`` of ``signoff run signoff/ibahold.toml`` on commit 5913964). The fingers of a device of the extracted OTA share their nets and are summed, with their count in parentheses.
+   The ten largest contributions by device, fast mode, tt and 105 C (``spec/noise_fast/tt_temp_105`` of ``signoff run signoff/ibahold.toml`` on commit 8a89807). The fingers of each device of the extracted OTA and switch are summed under the name of their device in the schematic (``xota.xrz*`` is the nulling resistor's parallel segments together), as the noise testbench prints them.
 
 Curves
 ------
 
 .. figure:: held_error_tt.png
 
-   Held value less input in both modes at tt, for the holds released with ``ready`` high (``spec/function/tt`` of ``signoff run signoff/ibahold.toml`` on commit 5913964).
+   Held value less input in both modes at tt, for the holds released with ``ready`` high (``spec/function/tt`` of ``signoff run signoff/ibahold.toml`` on commit 8a89807).
 
 .. figure:: settle_tt.png
 
-   Output through the two judged holds of a full-scale step at 5 MS/s and tt, and its distance from the value 2 us into the same hold (``spec/settle_fast/tt`` of ``signoff run signoff/ibahold.toml`` on commit 5913964).
+   Output through the two judged holds of a full-scale step at 5 MS/s and tt, and its distance from the value 2 us into the same hold (``spec/settle_fast/tt`` of ``signoff run signoff/ibahold.toml`` on commit 8a89807).
 
 .. figure:: loop_gain_tt.png
 
-   Loop gain of the OTA in track and in hold at tt, fast mode (``spec/loop_fast/tt`` of ``signoff run signoff/ibahold.toml`` on commit 5913964).
+   Loop gain of the OTA in track and in hold at tt, fast mode (``spec/loop_fast/tt`` of ``signoff run signoff/ibahold.toml`` on commit 8a89807).
 
 .. figure:: spectrum_tt.png
 
-   Spectrum of 4096 samples of a full-scale sine near Nyquist, from the behavioural model with the parameters in ``spec/model_fast/tt`` of ``signoff run signoff/ibahold.toml`` on commit 5913964.
+   Spectrum of 4096 samples of a full-scale sine near Nyquist, from the behavioural model with the parameters in ``spec/model_fast/tt`` of ``signoff run signoff/ibahold.toml`` on commit 8a89807.
 
 Layout
 ------

@@ -93,17 +93,15 @@ ss_hot  165.4     164.4
 ff_hot  178.5     178.5
 ======  ========  ========
 
-In fast mode at tt the hold part is 139 uV, of which M7 gives 96 uV, M8 52 uV, the four nulling resistor segments 54 uV together and the input pair and mirror 56 uV together. The track part is 100 uV, with M7 at 54 uV, the input pair and mirror 56 uV, the auto-zero switch 31 uV and the 200 ohm source resistance of the testbench 24 uV. M7's noise peaks near the loop's crossover and falls off above the output pole, and its integral sits close to gamma kT/C of the output node, so only more capacitance at vout lowers it.
+In fast mode at tt the hold part was then 139 uV, of which M7 gave 96 uV, M8 52 uV, the four nulling resistor segments 54 uV together and the input pair and mirror 56 uV together. The track part was 100 uV, with M7 at 54 uV, the input pair and mirror 56 uV, the auto-zero switch 31 uV and the 200 ohm source resistance of the testbench 24 uV. This entry first read M7's term as gamma kT/C of the output node, so that only more capacitance at vout would lower it; the next entry shows that reading was wrong.
 
-Five changes were tried on top of the wells on vdd, each with ``noise_fast`` and ``noise_slow`` at tt and 105 C and the rows named, all by ``signoff sim`` on the schematic:
+Five changes were tried on top of the wells on vdd, each with ``noise_fast`` and ``noise_slow`` at tt and 105 C, all by ``signoff sim`` on the schematic. Each changed the output capacitance or the nulling resistor alone, without scaling the second stage, so what they show is a loop left mis-compensated, not a floor:
 
-1. A 2 pF MIM capacitor from vout to vss: 139.9 uV fast and 143.9 uV slow, with the track margin at tt down from 72 to 66 degrees. ``settle_fast`` missed at ss_hot with 0.82 mV, and ``droop`` read the same 0.82 mV, so the held value was still creeping after 80 ns. A slow pole-zero doublet of the nulling resistor's zero is the cause. Reverted.
-2. A 4 pF output capacitor: 129.0 uV fast and 134.4 uV slow, but ``settle_fast`` at tt rose from 0.033 to 0.207 mV, before any slow corner. Reverted.
-3. The 2 pF output capacitor with Cc raised from 6.8 to 10 pF and the tail current and pair width raised 1.5 times to keep the slew rate and crossover: 130.2 uV fast and 134.4 uV slow, but ``settle_fast`` at tt read 9.1 mV. Reverted without a further search.
-4. The 2 pF output capacitor with the nulling resistor cut from four to six parallel segments (about 250 ohm): 141.4 uV fast and 145.0 uV slow. ``settle_fast`` (0.194 mV at ss_hot) and every loop row were met at the five corners, but ``memory`` at ss_hot read 0.525 mV against 0.1 mV in ``function``. Three segments (about 490 ohm) instead gave 1.22 mV of ``settle_fast`` at ss_hot. Reverted.
-5. A 1 pF output capacitor with six segments: 150.3 uV fast and 153.5 uV slow, with ``memory`` at ss_hot 0.305 mV. The six segments alone, with no output capacitor, gave 0.169 mV of ``memory`` at ss_hot, against 0.036 mV with four. Reverted.
-
-The output capacitor is the only change that moved the estimate by more than a few percent, and every form of it that was tried costs the track phase its recovery from a full-scale hold at ss_hot or the hold settling. With the present current budget the estimate stays above 120 uV, and it is listed in ``signoff/pending`` with these figures. The next candidates are an output capacitor connected only in hold, so that the track loop does not carry it, and M8 on a bias of its own at low gm/Id.
+1. A 2 pF MIM capacitor from vout to vss: 139.9 uV fast and 143.9 uV slow, with the track margin at tt down from 72 to 66 degrees. ``settle_fast`` missed at ss_hot with 0.82 mV, and ``droop`` read the same 0.82 mV. Reverted.
+2. A 4 pF output capacitor: 129.0 uV fast and 134.4 uV slow, and ``settle_fast`` at tt rose from 0.033 to 0.207 mV, which meets its row. It was reverted before any other corner ran, so this attempt did not show a miss.
+3. The 2 pF output capacitor with Cc raised from 6.8 to 10 pF and the tail current and pair width raised 1.5 times: 130.2 uV fast and 134.4 uV slow, but ``settle_fast`` at tt read 9.1 mV, a loop left without a search for its compensation. Reverted.
+4. The 2 pF output capacitor with the nulling resistor cut from four to six parallel segments: 141.4 uV fast and 145.0 uV slow; ``memory`` at ss_hot read 0.525 mV in ``function``. Reverted.
+5. A 1 pF output capacitor with six segments: 150.3 uV fast and 153.5 uV slow, with ``memory`` at ss_hot 0.305 mV. Reverted.
 
 Input pair wells
 ----------------
@@ -290,3 +288,119 @@ Crossings on the six-corner sizes
 A first crossing run of ``settle_fast`` and ``droop`` alone on commit 109998b found two droop misses, and the full crossing run was then made again on the same commit (``python3 tools/crossings.py --jobs 8 --commit 109998b``, 360 cases, the crossing table). 358 cases met every row. ``settle_fast`` was met everywhere, worst 0.310 mV at the fs process with resistors and capacitors high, 1.62 V and 105 C (the sign-off corner fs_hot) and 0.286 mV at the ff process there, against 0.241 and 0.223 mV in the run on commit 41711f1. ``function`` was at most 4.12 mV, ``memory`` at most 0.071 mV (fs_hot), ``settle_slow`` at most 0.143 mV, and the track margins at least 57.7 degrees (fast mode) and 59.5 degrees (slow mode), both at the ss process with resistors and capacitors low, 1.62 V and 105 C.
 
 ``droop`` read 0.313 and 0.289 mV at the fs and ff crossings with resistors and capacitors high, 1.62 V and 105 C, against its 0.25 mV (0.249 and 0.229 mV in the run on 41711f1, so the fs crossing had almost no margin before the search either), and at most 0.186 mV elsewhere. The specification states droop at 105 C, the fast process and 1.98 V, where it reads 0.121 mV (sign-off corner ff_hot). At these 1.62 V crossings the droop testbench's difference from 80 to 580 ns into the hold reads the end of the same slow settling that ``settle_fast`` reads from 80 ns to 2 us, as the two nearly equal figures show. The search spent this margin: its settling target (0.35 mV) is looser than the droop limit, and it does not judge droop, so a search that judges droop at fs_hot or holds the settling target there to 0.25 mV would keep it. Both cases are listed in ``signoff/pending``.
+
+Output noise with the unused supply current
+-------------------------------------------
+
+The four noise rows were the only rows missed, at 168.7 uV (fast) and 167.8 uV (slow) at tt and 105 C on the extracted core (CI run on commit 109998b), with 0.24 mA of the fast mode's and 0.055 mA of the slow mode's supply limits unused. One evaluation of the sizing tool's testbenches on commit 9dcdd72 (schematic OTA with the drawn layout's extracted capacitors, six corners, both modes) gave 169.5 uV at tt in fast mode, split by device as follows (hold and track parts, uV):
+
+=========================  ====  =====
+Device                     Hold  Track
+=========================  ====  =====
+M7                         90.1  57.6
+Nulling resistor segments  49.3  34.0
+M8                         49.5  30.4
+Mirror M4                  38.2  38.0
+Mirror M3                  28.8  30.8
+Input pair M2              27.7  27.7
+Input pair M1              23.6  25.7
+Auto-zero switch           0.2   30.0
+200 ohm source             0.2   24.6
+=========================  ====  =====
+
+Why the NMOS devices lead. A testbench of one device at 100 uA, 105 C and 0.6 V across drain and source (``.noise`` of its drain current at 20 MHz against 4kT gm) gives the kit's models a channel-noise factor of 2.1 for nfet_01v8 at lengths of 0.5 to 2 um, 1.7 to 1.9 for nfet_01v8_lvt, and 0.8 to 1.0 for pfet_01v8_lvt, with flicker noise below 7 percent of it at 20 MHz. So the NMOS mirror, whose gm is 0.6 of the pair's, gives more than the pair, and M7's term is about 2.1 kT/C of the output node times the nulling resistor's factor, not kT/C. Band by band, M7's hold noise lay flat from 30 MHz to 1 GHz (about 40 uV in each band of the split), which is the output node's own bandwidth with M7 acting as a diode through Cc.
+
+Each attempt below is one evaluation of the sizing tool's testbenches (``sizing.evaluate.Evaluator``) on a scratch copy of the OTA netlist with the wire loads of the layout of commit 9dcdd72, at the corners named, in both modes; noise is at 105 C. The supply figures are those of the tool's supply testbench at tt.
+
+1. The review's lever, re-balanced: a 2 pF output capacitor with M7 and M8 1.6 times wider (M8 360 uA). 149.1 uV fast and 146.8 uV slow at tt, 158.7 and 157.6 uV at ff_hot; every other tool target met at the six corners (``settle`` 0.102 mV and ``memory`` 0.033 mV at fs_hot), 0.597 and 0.134 mA. Kept as the base of the next steps.
+2. Indirect compensation, as the review proposed: the NMOS mirror cascoded (a wide-swing pair of 55 by 0.5 um lvt cascodes, their gate from a 2 uA diode filtered to about 100 kHz), Cc returned from out to the source of M4's cascode, and the nulling resistor, the slow-mode resistor and their switch removed. At tt the estimate rose to 221.6 uV fast and 239.5 uV slow, with M4 alone at 119.5 uV in hold and the track margin at 84.5 degrees. With Cc cut to 2.9 pF to bring the margin back to 63.9 degrees it read 235.3 uV. The cascode's source is a low impedance only below gm of the cascode over Cc, about 39 MHz here; above it the mirror's and the tail's noise currents reach out through Cc, where the loop no longer suppresses them, and the band in which the output noise lies runs to 1 GHz. Not kept; run at tt only, as it missed by more than half.
+3. Eight nulling segments instead of four with a 3 pF output capacitor (the wider output stage's gm7 lets the resistor fall): 138.6 uV fast at tt, but ``memory`` at fs_hot 0.151 mV against the tool's 0.1 mV (tt, ss_hot, fs_hot run). On attempt 1, a mirror of 55 by 6 um instead of by 3 um (lower gm) gave 145.1 uV against 149.1 but ``memory`` at ss_hot 0.209 mV, from the mirror pole that its doubled area lowers. Not kept.
+4. M8 on a bias of its own (the review's finding 27): a diode of 7.2 um fed with 5 uA copied from the reference through an NMOS mirror, a 20 pF gate capacitor of its own, and M8 0.6 times as wide (gm8 lower at the same current). ``settle`` at tt fell from 0.102 to 0.062 mV in fast mode and from 0.078 to 0.010 mV in slow mode, and at fs_hot from 0.116 to 0.078 mV: the tail that finding 27 traced to the shared gate is gone. Noise moved by 0.3 uV, as gm8 fell only from 0.62 to about 0.5 of gm7 (see the pending entry on that ratio). Kept.
+5. The mirror narrowed to 25 um at 3 um, for a lower gm at the same current: 131.2 uV fast at tt with step 4, but ``settle`` at fs_hot rose to 0.219 mV, and with four nulling segments to 1.66 mV, because the mirror's larger saturation voltage leaves M4 short of headroom when the output stage pulls first low at that crossing. 35 um gave 0.326 mV at fs_hot with four segments and 2 pF, and 0.141 mV with six segments and 3 pF. M7 on nfet_01v8_lvt (gamma 1.75 against 2.1) gave 126.4 against 131.2 uV, but its lower gate-source drop put M4 in triode at fs_hot (``settle`` 0.595 mV). The mirror was kept at 35 um with six segments and a 3 pF output capacitor: 134.7 and 138.2 uV at tt, 144.3 and 148.2 uV at ff_hot, every other target met at the six corners.
+6. A larger Cc with a larger output capacitor, spending the settling margin rather than current: Cc from 5.8 to 7.2 pF lowers the first stage's kT/Cc, and the lower crossover lets the output node carry 5 pF. 118.6 uV fast and 121.6 uV slow at tt, 127.5 and 130.7 uV at ff_hot, 110.9 and 113.7 uV at ss_hot; every other target met at the six corners, with ``settle`` at most 0.254 mV (ss_hot) and ``memory`` at most 0.050 mV (ss_hot), 0.620 and 0.144 mA. Kept.
+7. Further along the same line: Cc 8.7 pF with 7.2 pF at the output gave 107.6 and 110.3 uV at tt and 115.9 and 118.6 uV at ff_hot, but ``settle`` read 1.99 mV at ss_hot and 1.21 mV at fs_hot; 7.2 pF with 7.2 pF gave 3.87 mV at fs_hot, and 8.7 pF with 5 pF 6.90 mV. The first stage's slew, its tail current over Cc, binds at the slow corners. With the last 28 uA of the budget in the tail (1.15 times, 0.647 and 0.150 mA) and Cc at 8.2 pF, noise read 115.1 and 117.6 uV at tt and 123.8 and 126.4 uV at ff_hot, but ``settle`` 0.535 mV at ss_hot and 0.893 mV at fs_hot, as the larger current takes the pair's and the mirror's headroom (the tail's voltage fell by 8 to 13 mV). A tail of 1.3 times with M8 at 0.85 of its current missed ``settle`` by tens of millivolts at ss_cold, ss_hot and fs_hot. Not kept.
+8. The slow-mode resistor shorted, so that the slow mode carries the nulling resistor alone: 131.6 against 130.7 uV in slow mode at ff_hot, with the slow hold margin down from 76 to 66 degrees. The resistor's own noise (38 uV at ff_hot) is smaller than what the less damped loop adds. Not kept.
+
+The design is point 6: M7 277.7 um (1.6 times), M8 518.8 um on its own bias at 360 uA, the mirror 35 by 3 um, six nulling segments, Cc 7.2 pF and a 5 pF output capacitor, with the tail and pair unchanged.
+
+On the extracted core the design gives the following (CI run on commit 8a89807, ``signoff run`` inside ``.ci/run``, 105 C), against 168.7, 161.0 and 176.9 uV in fast mode and 167.8, 159.6 and 177.2 uV in slow mode before (CI run on commit 109998b):
+
+======  ========  ========
+Corner  Fast, uV  Slow, uV
+======  ========  ========
+tt      117.5     120.3
+ss_hot  110.1     112.6
+ff_hot  126.0     129.1
+======  ========  ========
+
+Each term against its floor, in hold and track at ff_hot in slow mode, the worst case (the same run, extracted fingers summed by schematic device; kT is 5.22e-21 J at 105 C):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 40
+
+   * - Term
+     - Hold, uV
+     - Track, uV
+     - Floor
+   * - Output stage: M7
+     - 44.8
+     - 43.7
+     - 2.1 kT/C of the output node's 6.7 pF in hold: 40.4 uV
+   * - Output stage: M8 and its bias
+     - 25.9
+     - 25.1
+     - M7's term times gm8/gm7 (0.5) and the PMOS's lower gamma
+   * - Output stage: nulling and slow-mode resistors and switch
+     - 30.7
+     - 30.8
+     - none of its own; an output capacitor large enough for gm7 Rz C1/CL to vanish would remove it
+   * - First stage: input pair M1, M2
+     - 31.6
+     - 33.7
+     - kT/(beta Cc) is 28.8 uV, times 2 gamma (1 + gamma_n gm3 / (gamma_p gm1)) for pair and mirror together
+   * - First stage: mirror M3, M4
+     - 48.0
+     - 51.2
+     - as above; the NMOS's gamma of about 2 against the PMOS's 0.85 makes it the larger part
+   * - First stage: tail M5 and reference diode M6
+     - 7.7
+     - 7.6
+     - filtered by 20 pF, stored by the auto-zero below 2 MHz
+   * - Sampling: auto-zero switch
+     - 0.1
+     - 31.4
+     - kT/Cs is 51.1 uV for the sampled parts together
+   * - Sampling: 200 ohm source and sampling switch
+     - 0.1
+     - 35.0
+     - as above
+   * - Bias block
+     - 7.2
+     - 4.8
+     - filtered, stored by the auto-zero
+   * - Everything else
+     - 7.6
+     - 5.8
+     -
+   * - Total
+     - 84.3
+     - 97.8
+     - 129.1 uV in all
+
+What binds now. The output stage's terms sit at about 2.1 kT/C of the output node's 6.7 pF, 1.3 times that in power from the nulling resistor, and only more capacitance at the output, with the current to keep its pole, lowers them. The first stage's terms follow kT/Cc, and Cc can't grow without more tail current, because its slew binds ``settle_fast`` at ss_hot and fs_hot (attempt 7). The tail can't take more current, because the pair and the mirror then lose their headroom at those corners, and the mirror can't take a lower gm for the same reason (attempt 5). The supply current stands at 0.616 mA of 0.65 and 0.144 mA of 0.15 at tt, so about 30 uA of the fast mode's budget is left. The auto-zero switch, the 200 ohm source and the sampling switch, about 48 uV together at ff_hot, are kT/C of the sampling network and don't depend on the OTA.
+
+Two rows moved with the larger capacitors and were set back. ``memory`` at fs_hot read 0.131 mV against 0.1 mV in the CI run on commit a1b815e, since the track loop now carries the 5 pF and a lower crossover. Widening the auto-zero switch from 10 um gave 0.105 mV at 12 um, 0.094 at 14 um and 0.087 at 16 um (``signoff sim`` of ``function`` at fs_hot on copies of that commit). With the 16 um switch, a 40 pF gate capacitor for M8 gave 0.085 mV, and 10 pF or 5 pF with twice M8's bias current 0.161 and 0.203 mV; M8 at 600 and 700 um (same current) read 0.109 and 0.128 mV, and M8 at 0.9 of its current 0.220 mV. The switch is now 16 um, with M8 and its bias as before, and its larger charge raises the held-value error at ff_cold from 4.1 to 5.9 mV, against 12 mV.
+
+The model missed the second: ``model_fast`` read 0.631 mV at fs_hot against 0.25 mV (``signoff sim`` on a1b815e), off at 1.1 and 1.2 V only. The hold loop's step records show the rise to 1.2 V settling with 5.5 ns after it has slewed, against 8.0 ns for the small steps and 8.6 ns for the fall (2.5, 4.4 and 4.8 ns at tt), and the model's one time constant left 0.53 mV of the rise at 80 ns. The model now fits a time constant to each direction's large step from the hand-over from slewing down to 0.1 percent of the step, and ``model_fast`` reads 0.076 mV at fs_hot. The old doublet is gone as well: with M8 off the tail's gate the step records hold no slow part, the fit of the doublet's time constant ran to the end of its range (20 us), and ``model_fast`` stopped with an error at every corner in the CI run on a1b815e. A best fit at an end of the range that moves the output by less than 50 uV within its windows (a fifth of the agreement row) is now taken as no slow part; at fs_hot the tail moved by 24 uV over 430 ns, a drift that ``settle_fast`` still sees (0.095 mV at fs_hot in the CI run on a1b815e).
+
+The bias branch of M8 charges its 20 pF gate capacitor with 5 uA (1 uA in slow mode), which the supply's start-up and a mode change now wait for: ``startup`` reads 3.2 to 4.8 us against 5 us (ss_cold) and ``mode`` 3.1 to 5.9 us against 6.4 us (fs_hot), against 1.2 to 2.0 us and up to 3.7 us before (CI runs on 8a89807 and 5913964). Both are met, with less margin than before.
+
+Sizing with noise as a target
+-----------------------------
+
+The sizing tool now sizes the output capacitor (``cout_side``), M8's bias (``load_bias_w``, the width of its diode) and the mirror's length (``mirror_l``) besides the earlier sizes, M8's range runs from 360 to 900 um, and ``make size`` lets only gain keep its miss, so noise is a target that the search must reach.
+
+A first search from the design above was stopped after 51 of 100 evaluations, and its log not kept, because of a fault in the tool's guard that its log showed. The guard gave every specification but the one binding at the start point an allowance, and a point past any allowance scored by that excess alone. With noise past its allowance at every point, the binding specification, ``settle`` at fs_hot (0.41 mV against the tool's 0.35 mV, with the wire loads of the new layout), counted nowhere, and the search bought noise with it: the largest error of its points rose to 45, ``settle`` about 16 mV, while the printed noise excess fell from 0.097 to 0.055. The guard now also bounds each corner of the binding specification by its worst error at the start, with a test of this case (``test_the_binding_row_may_not_grow_while_another_row_is_past_its_allowance``).
+
+``make size EVALUATIONS=100`` (``sizing/size.log``, tool and sizes of commit a1b815e with the 10 um auto-zero switch) then ran from the design above over the six corners and both modes, 100 evaluations in 3914 s. At the start ``settle`` bound at fs_hot (0.41 mV in the tool's testbench against its 0.35 mV target, with the wire loads of the new layout) and noise was past its target by 0.097 (131.7 uV at ff_hot, slow mode). The best point lowered that to 0.080 (129.6 uV) with small moves of every size (pair 254.6 to 205.1 um, mirror 35 by 3 to 32.8 by 3.66 um, Cc side 60 to 58.0 um, output device 277.7 to 258.1 um, output capacitor unchanged), but its ``memory`` at fs_hot read 0.106 mV against the 0.1 mV target; the track margin stayed above its 70 degree window in slow mode at tt, ss_cold and ff_cold, as at the start. The search wrote those sizes, and they were set back by hand to the start point: 2.1 uV at one corner did not pay for a memory row that the sign-off's own testbench reads higher still (0.131 mV at fs_hot on the extracted core with the start point's sizes). The log is the record of the run. Noise stayed above its target at every point of the 100, and the best point bought its 2.1 uV with the memory row, as the attempts above bought theirs with settling, memory or headroom at the slow corners.

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by hand calculation against the requirements and the kit's model parameters. Each finding below has a failing case, and the plan was changed for each one. The last column names the bench, project row or test that now covers the case, or the pending entry that will once the part exists.
 
-Cases 11 and 12 come from a second reading of the plan, made the same way. Cases 20 to 23 come from working the control logic's sequences through the whole circuit when it was added, and case 24 from the CPU time of the sign-off run with the logic in place.
+Cases 11 and 12 come from a second reading of the plan, made the same way. Cases 20 to 23 come from working the control logic's sequences through the whole circuit when it was added, and case 24 from the CPU time of the sign-off run with the logic in place. Cases 25 to 27 come from the design review of the drawn core (design review, review of the drawn core), which ran the noise testbench on the extracted core and on the schematic; its case 28, the model's parameters taken from most of the circuit, stands in ``signoff/pending`` until the model is rebuilt from single blocks.
 
 .. list-table::
    :header-rows: 1
@@ -159,3 +159,18 @@ The first cut on transistors was reviewed with the project's testbenches run on 
      - high
      - An analog-core top level, ``ibahold_core``, whose ``fast`` and ``ready`` the testbenches in which the logic does not act drive directly, after a five-sample warm-up. The logic stays as transistors where it acts.
      - The ``mode``, ``startup``, ``supply_fast`` and ``supply_slow`` testbenches on the whole circuit, and the CI wall time that ``.ci/run`` prints.
+   * - 25
+     - The pending noise rows said that each of five attempts missed ``settle_fast`` or ``memory`` at tt or ss_hot. The 4 pF attempt met ``settle_fast`` at tt and was reverted before any other corner ran, and the 10 pF attempt read 9.1 mV, a loop left mis-compensated, so the record did not show the rows out of reach.
+     - high
+     - The old attempts' text corrected (design notes, output noise estimate), and eight new attempts, each re-balanced and run at the six corners that it moves, recorded with their figures (design notes, output noise with the unused supply current).
+     - The attempts in the design notes; ``signoff/pending`` names the best figure and the binding limits.
+   * - 26
+     - The noise analysis read M7's term as kT/C of the output node. It was 2.2 times that in power, the nulling resistor, M8 and the mirror each gave about 50 uV, and 0.24 mA of the fast mode's budget was unused.
+     - high
+     - A testbench of one device gives the kit's NMOS models a channel-noise factor near 2 and the lvt PMOS near 1, which is why M7 and the mirror lead. The output node got 5 pF and the output stage 1.6 times its current, M8 a bias of its own, the mirror a lower gm (35 instead of 55 um), the nulling resistor six segments and Cc 7.2 pF. Indirect compensation was tried and raised the estimate to 222 uV (design notes). The sizing tool sizes the output capacitor, M8's bias and the mirror's length, and noise is a target that it must reach (``make size``).
+     - ``noise_estimate_fast`` and ``noise_estimate_slow`` at tt, ss_hot and ff_hot; the breakdown that ``python3 -m measure.noise`` prints by schematic device.
+   * - 27
+     - The output's step moved the shared gate of M5 and M8 through M8's drain, and the gate's 20 pF recovered over about 120 ns, a tail in every hold (+0.10 mV at 80 ns at tt).
+     - medium
+     - M8 on a gate of its own, with its own diode and filter capacitor, so the output's step no longer reaches the tail's gate. The drawn coupling from out to ibias fell from 47 fF to 3.8 fF (extracted OTA), and ``settle_fast`` fell from 0.102 to 0.033 mV at tt and from 0.310 to 0.093 mV at fs_hot (CI runs on 5913964 and 8a89807).
+     - ``settle_fast`` and ``settle_slow`` at every corner, fs_hot included.

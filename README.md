@@ -44,41 +44,41 @@ The first line installs the Python packages and runs the whole circuit at the ty
 
 ## Results
 
-The figures below come from the `signoff run signoff/ibahold.toml` inside one `.ci/run` on a clean clone of commit 5913964, which passed in 1095 s on 8 cores (SIGNOFF OPEN: every miss is a pending row). The OTA and the boosted switch are simulated from their extracted layouts (the switch in both of its places), the phase generator, the sampling network and the bias from their schematics, and the control logic as transistors of its synthesized netlist in the `mode`, `startup` and supply testbenches. The worst of the six corners is given (the five of the specification and fs_hot, the fs process with resistors and capacitors high at 1.62 V and 105 C). `doc/datasheet.rst` gives every row at every corner from the same run.
+The figures below come from the `signoff run signoff/ibahold.toml` inside one `.ci/run` on a clean clone of commit 8a89807, which passed in 1348 s on 8 cores (SIGNOFF OPEN: every miss is a pending row). The OTA and the boosted switch are simulated from their extracted layouts (the switch in both of its places), the phase generator, the sampling network and the bias from their schematics, and the control logic as transistors of its synthesized netlist in the `mode`, `startup` and supply testbenches. The worst of the six corners is given (the five of the specification and fs_hot, the fs process with resistors and capacitors high at 1.62 V and 105 C). `doc/datasheet.rst` gives every row at every corner from the same run.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_tt, held-value error | at most 12 mV | 2.97 mV | tt | met |
-| function, held-value error | at most 12 mV | 4.05 mV | ff_cold | met |
-| memory, one level from 0.4 V and from 1.2 V | at most 0.1 mV | 0.071 mV | fs_hot | met |
-| settle_fast, 80 ns into hold | at most 0.5 mV | 0.310 mV | fs_hot | met |
-| settle_fast_fs_hot, both supply ends | at most 0.5 mV | 0.310 mV | fs_hot, 1.62 V | met |
-| settle_slow, 400 ns into hold | at most 0.5 mV | 0.137 mV | fs_hot | met |
+| function_tt, held-value error | at most 12 mV | 4.44 mV | tt | met |
+| function, held-value error | at most 12 mV | 5.85 mV | ff_cold | met |
+| memory, one level from 0.4 V and from 1.2 V | at most 0.1 mV | 0.087 mV | fs_hot | met |
+| settle_fast, 80 ns into hold | at most 0.5 mV | 0.180 mV | ss_hot | met |
+| settle_fast_fs_hot, both supply ends | at most 0.5 mV | 0.116 mV | fs_hot, 1.98 V | met |
+| settle_slow, 400 ns into hold | at most 0.5 mV | 0.029 mV | fs_hot | met |
 | pm_hold_fast | at least 55 deg | 72.0 deg | ff_hot | met |
-| pm_hold_slow | at least 55 deg | 70.1 deg | ff_hot | met |
-| pm_track_fast | at least 45 deg | 60.7 deg | ff_hot | met |
-| pm_track_slow | at least 45 deg | 61.8 deg | ff_hot | met |
-| phase_nonoverlap, phase_nonoverlap_max, phase_p1e_lead | at least 0.5 ns, at most 3 ns, at least 0.3 ns | 0.753 ns, 1.78 ns, 0.528 ns | ff_cold, ss_hot, ff_cold | met |
-| startup | at most 5 us | 2.00 us | ss_cold | met |
-| vcmf_ready, vcmf against vcm at the first released sample | at most 1 mV | 0.016 mV | ss_cold | met |
-| mode | at most 6.4 us | 3.68 us | fs_hot | met |
+| pm_hold_slow | at least 55 deg | 75.8 deg | ff_hot | met |
+| pm_track_fast | at least 45 deg | 64.8 deg | ff_hot | met |
+| pm_track_slow | at least 45 deg | 71.2 deg | ff_hot | met |
+| phase_nonoverlap, phase_nonoverlap_max, phase_p1e_lead | at least 0.5 ns, at most 3 ns, at least 0.3 ns | 0.772 ns, 1.78 ns, 0.521 ns | ff_cold, ss_hot, ff_cold | met |
+| startup | at most 5 us | 4.8 us | ss_cold | met |
+| vcmf_ready, vcmf against vcm at the first released sample | at most 1 mV | 0.009 mV | ff_cold | met |
+| mode | at most 6.4 us | 5.88 us | fs_hot | met |
 | mode_ready | 0 | 0 | every corner | met |
-| offset, mean and 3 sigma of 30 samples | within 12 mV | 2.70 to 2.76 mV | tt | met |
-| droop, 500 ns | at most 0.25 mV | 0.121 mV | ff_hot | met |
-| supply_fast | at most 0.7 mA | 0.458 mA | tt | met |
-| supply_slow | at most 0.16 mA | 0.105 mA | tt | met |
-| model_fast, agreement with the transistors | at most 0.25 mV | 0.221 mV | fs_hot | met |
-| model_slow, agreement with the transistors | at most 0.25 mV | 0.048 mV | ss_cold | met |
+| offset, mean and 3 sigma of 30 samples | within 12 mV | 4.15 to 4.20 mV | tt | met |
+| droop, 500 ns | at most 0.25 mV | 0.009 mV | ff_hot | met |
+| supply_fast | at most 0.7 mA | 0.616 mA | tt | met |
+| supply_slow | at most 0.16 mA | 0.144 mA | tt | met |
+| model_fast, agreement with the transistors | at most 0.25 mV | 0.161 mV | ss_hot | met |
+| model_slow, agreement with the transistors | at most 0.25 mV | 0.084 mV | fs_hot | met |
 | sfdr (stretch), model | at least 66 dBc | 82.3 dBc | ss_hot | met |
 | ctrl_bench, ctrl_reset | 0 | 0 and 0 | logic simulation | met |
 | ctrl_setup_slack, ctrl_hold_slack, ctrl_route | at least 0 ns, 0 | 9.377 ns, 0.202 ns, 0 | the flow's slow and fast corners | met |
-| noise_estimate_fast, 105 C | at most 120 uV | 176.9 uV | ff_hot | unmet, pending |
-| noise_estimate_slow, 105 C | at most 120 uV | 177.2 uV | ff_hot | unmet, pending |
-| noise_fast, noise_slow (model), 105 C | at most 120 uV | 176.9 uV, 177.2 uV | ff_hot | unmet, pending |
+| noise_estimate_fast, 105 C | at most 120 uV | 126.0 uV (117.5 at tt, 110.1 at ss_hot) | ff_hot | unmet, pending |
+| noise_estimate_slow, 105 C | at most 120 uV | 129.1 uV (120.3 at tt, 112.6 at ss_hot) | ff_hot | unmet, pending |
+| noise_fast, noise_slow (model), 105 C | at most 120 uV | 126.0 uV, 129.1 uV | ff_hot | unmet, pending |
 
 `signoff run signoff/ota.toml` and `signoff run signoff/bootswitch.toml` passed DRC and LVS on the drawn blocks in the same CI run (SIGNOFF PASS), each with one row of its own. The planted faults were all caught in the same run: `fault_circuit` (bias mode input tied low, fails `settle_fast`), `fault_layout` (a mis-wired device in the layout script, fails LVS of the switch), `fault_circuit_model` (the OTA's inputs swapped in the analog core, fails `model_fast`) and `fault_logic` (`ready` without its pending-change term, fails `ctrl_bench`). `signoff/pending` lists every open row with its reason.
 
-CI took 1095 s of wall time and 6649 s of user CPU time on 8 cores in that run, within the 30 minutes that CI aims at, and `.ci/run` prints both at its end. `make bench-time` prints the seconds a corner of each testbench from the run folders of the last `signoff run`. In that run `mode` took 215 to 267 s a corner, `model_slow` 129 to 142 s and `function` 159 to 173 s. The testbenches in which the logic acts solve with KLU and run their reset count at 20 MS/s (see the design notes, run time of the testbenches in which the logic acts). Before these changes one commit's CI took 2533 s on one 8-core machine and 6086 s on another, so allow for a machine that is 2.4 times slower.
+CI took 1348 s of wall time and 8413 s of user CPU time on 8 cores in that run, within the 45 minutes that CI aims at, and `.ci/run` prints both at its end. `make bench-time` prints the seconds a corner of each testbench from the run folders of the last `signoff run`. In that run `mode` took 292 to 368 s a corner, `model_slow` 145 to 176 s, `function` 162 to 179 s and `startup` 125 to 173 s. The run on commit 5913964, before the OTA's noise redesign, took 1095 s and 6649 s of user CPU time, with `mode` at 215 to 267 s a corner; the cause of the rise was not traced. The testbenches in which the logic acts solve with KLU and run their reset count at 20 MS/s (see the design notes, run time of the testbenches in which the logic acts). Before these changes one commit's CI took 2533 s on one 8-core machine and 6086 s on another, so allow for a machine that is 2.4 times slower.
 
 ## Pins
 
