@@ -348,6 +348,37 @@ proc matched {group type w l nf dummy_nf rail terminals order} {
     device xdummy_${group}_right $type $w $l $dummy_nf $shorted 0.5
 }
 
+# Place a MIM capacitor with its left edge on the plate line, centred at y, its top plate taken to
+# a spine on metal4 and its bottom plate to another spine through a metal3 tab 2 um lower; returns
+# the right and top edges of the capacitor
+proc place_mim {name side y top_net bottom_net} {
+    global spines reach
+    set plate 0.5
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side]
+    lassign [cellname list property $cell FIXED_BBOX] left bottom right top
+    set x [expr {$plate - $left / 200.0}]
+    area $plate [expr {$y + $bottom / 200.0}] $plate [expr {$y + $bottom / 200.0}]
+    getcell $cell
+    identify $name
+    puts [format "  %s at x = %.3f um, y = %.3f um" $name $x $y]
+
+    set stack [dict get $spines $top_net]
+    rect metal4 [expr {$stack - 0.3}] [expr {$y - 0.4}] [expr {$plate + 0.6}] [expr {$y + 0.4}]
+    rect metal3 [expr {$stack - 0.3}] [expr {$y - 0.3}] [expr {$stack + 0.3}] [expr {$y + 0.3}]
+    rect via3 [expr {$stack - 0.16}] [expr {$y - 0.16}] [expr {$stack + 0.16}] [expr {$y + 0.16}]
+    rect via2 [expr {$stack - 0.14}] [expr {$y - 0.14}] [expr {$stack + 0.14}] [expr {$y + 0.14}]
+    rect metal2 [expr {$stack - 0.15}] [expr {$y - 0.2}] [expr {$stack + 0.15}] [expr {$y + 0.2}]
+    dict lappend reach $top_net $y
+
+    set tab_x [dict get $spines $bottom_net]
+    set tab_y [expr {$y - 2.0}]
+    rect metal3 [expr {$tab_x - 0.3}] [expr {$tab_y - 0.3}] [expr {$plate + 0.2}] [expr {$tab_y + 0.3}]
+    rect via2 [expr {$tab_x - 0.14}] [expr {$tab_y - 0.14}] [expr {$tab_x + 0.14}] [expr {$tab_y + 0.14}]
+    rect metal2 [expr {$tab_x - 0.15}] [expr {$tab_y - 0.2}] [expr {$tab_x + 0.15}] [expr {$tab_y + 0.2}]
+    dict lappend reach $bottom_net $tab_y
+    return [list [expr {$x + $right / 200.0}] [expr {$y + $top / 200.0}]]
+}
+
 proc draw_ota {} {
     global cursor tracks taps origin floor spines reach row_width output
     puts "ota: drawing"
@@ -421,62 +452,18 @@ proc draw_ota {} {
     set origin {0.0 0.0}
 
     # Place Cc over the current sources
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 60 l 60]
-    lassign [cellname list property $cell FIXED_BBOX] left bottom right top
-    set plate 0.5
-    set mim_x [expr {$plate - $left / 200.0}]
-    set mim_y [expr {($sources + $sources_top - 1.0) / 2.0}]
-    area $plate [expr {$mim_y + $bottom / 200.0}] $plate [expr {$mim_y + $bottom / 200.0}]
-    getcell $cell
-    identify xcc
-    puts [format "  xcc at x = %.3f um, y = %.3f um" $mim_x $mim_y]
-
-    # Take the top plate to the out spine on metal4
     # The bottom plate faces the ibias gates below, so it is put on the quiet zero node. On out it
     # coupled 90 fF of the output step onto ibias, whose slow recovery missed settle_fast at ss_hot.
-    set stack [dict get $spines out]
-    rect metal4 [expr {$stack - 0.3}] [expr {$mim_y - 0.4}] [expr {$plate + 0.6}] [expr {$mim_y + 0.4}]
-    rect metal3 [expr {$stack - 0.3}] [expr {$mim_y - 0.3}] [expr {$stack + 0.3}] [expr {$mim_y + 0.3}]
-    rect via3 [expr {$stack - 0.16}] [expr {$mim_y - 0.16}] [expr {$stack + 0.16}] [expr {$mim_y + 0.16}]
-    rect via2 [expr {$stack - 0.14}] [expr {$mim_y - 0.14}] [expr {$stack + 0.14}] [expr {$mim_y + 0.14}]
-    rect metal2 [expr {$stack - 0.15}] [expr {$mim_y - 0.2}] [expr {$stack + 0.15}] [expr {$mim_y + 0.2}]
-    dict lappend reach out $mim_y
+    lassign [place_mim xcc 60 [expr {($sources + $sources_top - 1.0) / 2.0}] out zero] cc_right cc_top
 
-    # Take the bottom plate to the zero spine through a metal3 tab
-    set tab_x [dict get $spines zero]
-    set tab_y [expr {$mim_y - 2.0}]
-    rect metal3 [expr {$tab_x - 0.3}] [expr {$tab_y - 0.3}] [expr {$plate + 0.2}] [expr {$tab_y + 0.3}]
-    rect via2 [expr {$tab_x - 0.14}] [expr {$tab_y - 0.14}] [expr {$tab_x + 0.14}] [expr {$tab_y + 0.14}]
-    rect metal2 [expr {$tab_x - 0.15}] [expr {$tab_y - 0.2}] [expr {$tab_x + 0.15}] [expr {$tab_y + 0.2}]
-    dict lappend reach zero $tab_y
-
-    # Place the output capacitor over M8's bias, its top plate on the out spine and its bottom plate on vss
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 50 l 50]
-    lassign [cellname list property $cell FIXED_BBOX] out_left out_bottom out_right out_top
-    set out_x [expr {$plate - $out_left / 200.0}]
-    set out_y [expr {($sources_top + $floor - 1.0) / 2.0}]
-    area $plate [expr {$out_y + $out_bottom / 200.0}] $plate [expr {$out_y + $out_bottom / 200.0}]
-    getcell $cell
-    identify xcout
-    puts [format "  xcout at x = %.3f um, y = %.3f um" $out_x $out_y]
-    rect metal4 [expr {$stack - 0.3}] [expr {$out_y - 0.4}] [expr {$plate + 0.6}] [expr {$out_y + 0.4}]
-    rect metal3 [expr {$stack - 0.3}] [expr {$out_y - 0.3}] [expr {$stack + 0.3}] [expr {$out_y + 0.3}]
-    rect via3 [expr {$stack - 0.16}] [expr {$out_y - 0.16}] [expr {$stack + 0.16}] [expr {$out_y + 0.16}]
-    rect via2 [expr {$stack - 0.14}] [expr {$out_y - 0.14}] [expr {$stack + 0.14}] [expr {$out_y + 0.14}]
-    rect metal2 [expr {$stack - 0.15}] [expr {$out_y - 0.2}] [expr {$stack + 0.15}] [expr {$out_y + 0.2}]
-    dict lappend reach out $out_y
-    set tab_x [dict get $spines vss]
-    set tab_y [expr {$out_y - 2.0}]
-    rect metal3 [expr {$tab_x - 0.3}] [expr {$tab_y - 0.3}] [expr {$plate + 0.2}] [expr {$tab_y + 0.3}]
-    rect via2 [expr {$tab_x - 0.14}] [expr {$tab_y - 0.14}] [expr {$tab_x + 0.14}] [expr {$tab_y + 0.14}]
-    rect metal2 [expr {$tab_x - 0.15}] [expr {$tab_y - 0.2}] [expr {$tab_x + 0.15}] [expr {$tab_y + 0.2}]
-    dict lappend reach vss $tab_y
+    # Place the output capacitor over M8's bias, its top plate on out and its bottom plate on vss
+    lassign [place_mim xcout 50 [expr {($sources_top + $floor - 1.0) / 2.0}] out vss] out_right out_top
 
     # Enclose the block in a substrate guard ring on vss
     set ring_left [expr {[dict get $spines g8] - 1.5}]
-    set ring_right [expr {max($row_width, $mim_x + $right / 200.0, $out_x + $out_right / 200.0) + 1.5}]
+    set ring_right [expr {max($row_width, $cc_right, $out_right) + 1.5}]
     set ring_bottom -1.5
-    set ring_top [expr {max($floor - 1.0, $mim_y + $top / 200.0, $out_y + $out_top / 200.0) + 1.5}]
+    set ring_top [expr {max($floor - 1.0, $cc_top, $out_top) + 1.5}]
     ring p $ring_left $ring_bottom $ring_right $ring_top
     via1 [dict get $spines vss] $ring_bottom
     dict lappend reach vss $ring_bottom
