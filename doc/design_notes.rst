@@ -321,7 +321,7 @@ Each attempt below is one evaluation of the sizing tool's testbenches (``sizing.
 7. Further along the same line: Cc 8.7 pF with 7.2 pF at the output gave 107.6 and 110.3 uV at tt and 115.9 and 118.6 uV at ff_hot, but ``settle`` read 1.99 mV at ss_hot and 1.21 mV at fs_hot; 7.2 pF with 7.2 pF gave 3.87 mV at fs_hot, and 8.7 pF with 5 pF 6.90 mV. The first stage's slew, its tail current over Cc, binds at the slow corners. With the last 28 uA of the budget in the tail (1.15 times, 0.647 and 0.150 mA) and Cc at 8.2 pF, noise read 115.1 and 117.6 uV at tt and 123.8 and 126.4 uV at ff_hot, but ``settle`` 0.535 mV at ss_hot and 0.893 mV at fs_hot, as the larger current takes the pair's and the mirror's headroom (the tail's voltage fell by 8 to 13 mV). A tail of 1.3 times with M8 at 0.85 of its current missed ``settle`` by tens of millivolts at ss_cold, ss_hot and fs_hot. Not kept.
 8. The slow-mode resistor shorted, so that the slow mode carries the nulling resistor alone: 131.6 against 130.7 uV in slow mode at ff_hot, with the slow hold margin down from 76 to 66 degrees. The resistor's own noise (38 uV at ff_hot) is smaller than what the less damped loop adds. Not kept.
 
-The design is point 6: M7 277.7 um (1.6 times), M8 518.8 um on its own bias at 360 uA, the mirror 35 by 3 um, six nulling segments, Cc 7.2 pF and a 5 pF output capacitor, with the tail and pair unchanged.
+The design is point 6: M7 277.7 um (1.6 times), M8 518.8 um on its own bias at 360 uA, the mirror 35 by 3 um, six nulling segments, Cc 7.2 pF and a 5 pF output capacitor, with the tail and pair unchanged; the auto-zero switch was widened to 16 um afterwards (below).
 
 On the extracted core the design gives the following (CI run on commit 8a89807, ``signoff run`` inside ``.ci/run``, 105 C), against 168.7, 161.0 and 176.9 uV in fast mode and 167.8, 159.6 and 177.2 uV in slow mode before (CI run on commit 109998b):
 
