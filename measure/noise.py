@@ -197,20 +197,25 @@ def schematic_names(deck, cells, folder=SPICE):
     """
     top = instances(deck, "deck")[None]
     blocks = instances(cells, "cells")
+    keyed = {}  # schematic devices by model and nets, once for each block however often it is placed
     names = {}
     for instance, fields in top.items():
         block = fields[-1] if fields else None
         path = Path(folder) / f"{block}.spice"
         if block not in blocks or not path.is_file():
             continue
-        schematic = instances(path.read_text(), str(path)).get(block)
-        if schematic is None:
-            raise MeasureError(f"{path} holds no subcircuit {block}")
-        if set(blocks[block]) <= set(schematic):
+        if block not in keyed:
+            schematic = instances(path.read_text(), str(path)).get(block)
+            if schematic is None:
+                raise MeasureError(f"{path} holds no subcircuit {block}")
+            by_key = {}
+            for name, device in schematic.items():
+                by_key.setdefault(_key(device), []).append(name)
+            # a block whose netlist is its schematic keeps its names
+            keyed[block] = None if set(blocks[block]) <= set(schematic) else by_key
+        by_key = keyed[block]
+        if by_key is None:
             continue
-        by_key = {}
-        for name, device in schematic.items():
-            by_key.setdefault(_key(device), []).append(name)
         for name, device in blocks[block].items():
             if device[-1].startswith("sky130_fd_pr__cap"):
                 continue
