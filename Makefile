@@ -54,14 +54,14 @@ bench-time:
 # included, and lets gain (the architecture's budget, which no row needs) miss by no more than at the start
 EVALUATIONS ?= 300
 size:
-	set -o pipefail; $(PYTHON) -m sizing --corners tt ss_cold ss_hot ff_cold ff_hot fs_hot --modes fast slow --evaluations $(EVALUATIONS) --jobs 8 --guard --may-miss gain --write 2>&1 | tee sizing/size.log
+	set -o pipefail; $(PYTHON) -m sizing --corners tt ss_cold ss_hot ff_cold ff_hot fs_hot ff_rc_high --modes fast slow --evaluations $(EVALUATIONS) --jobs 8 --guard --may-miss gain --write 2>&1 | tee sizing/size.log
 
 # the drawn blocks' extracted capacitors, which the sizing runs add to the schematic
 wire-loads:
 	signoff extract signoff/ibahold.toml ota bootswitch --to build/wires && $(PYTHON) -m sizing.wires build/wires
 
 corners-log:
-	set -o pipefail; $(PYTHON) -m sizing --corners tt ss_cold ss_hot ff_cold ff_hot fs_hot --modes fast slow --evaluations 1 --jobs 8 2>&1 | tee sizing/corners.log
+	set -o pipefail; $(PYTHON) -m sizing --corners tt ss_cold ss_hot ff_cold ff_hot fs_hot ff_rc_high --modes fast slow --evaluations 1 --jobs 8 2>&1 | tee sizing/corners.log
 
 datasheet:
 	$(PYTHON) tools/datasheet.py

@@ -12,7 +12,7 @@ from sizing.corners import load_corners
 from sizing.evaluate import MODES, SPECS, Evaluator
 from sizing.minimax import Search
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "fs_hot"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "fs_hot", "ff_rc_high"]
 
 
 def parser():

@@ -35,13 +35,15 @@ VARIABLES = [
     Variable("pair_l", "ota", ("xm1", "xm2"), "l", 0.5, 2),
     Variable("mirror_w", "ota", ("xm3", "xm4"), "w", 24, 120),
     Variable("mirror_l", "ota", ("xm3", "xm4"), "l", 2, 6),
-    Variable("tail_w", "ota", ("xm5",), "w", 400, 560),
+    Variable("tail_w", "ota", ("xm5",), "w", 300, 560),
     Variable("stage_w", "ota", ("xm7",), "w", 144, 720),
     Variable("load_w", "ota", ("xm8",), "w", 360, 900),
     Variable("load_bias_w", "ota", ("xm9",), "w", 5, 10),
     Variable("cc_side", "ota", ("xcc",), "side", 42, 58),
     Variable("rz_l", "ota", ("xrz*",), "l", 0.5, 3),
     Variable("cout_side", "ota", ("xcout",), "side", 25, 50),
+    Variable("degeneration_l", "ota", ("xrd3", "xrd4"), "l", 0.8, 2.0),
+    Variable("slow_cc_side", "ota", ("xccs",), "side", 20, 40),
     Variable("switch_w", "bootswitch", ("xswitch",), "w", 6, 24),
     Variable("boot_side", "bootswitch", ("xboot",), "side", 12, 24),
     Variable("autozero_w", "sampler", ("xmaz1", "xmaz2"), "w", 4, 16),
@@ -127,6 +129,15 @@ def rewrite(text, device, key, value):
         line = _set(line, key, round(value, 2))
     lines[index] = line
     return "".join(lines)
+
+
+def scaled(text, device, key, factor):
+    """Multiply one parameter of one device line by factor, through rewrite()."""
+    lines = text.splitlines(keepends=True)
+    value = _parameter(lines[_device_line(lines, device)], key)
+    if value is None:
+        raise DesignError(f"no {key}= on device {device}")
+    return rewrite(text, device, key, value * factor)
 
 
 def set_model(text, device, model):

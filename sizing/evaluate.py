@@ -5,10 +5,14 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from measure import MeasureError, noise
 from measure.held import track_memory
 from measure.loop import loop_gain, loop_margin, phase_margin
 from measure.post import settle_error, supply_current
+from measure.waveform import crossings, value_at
+from measure.wrdata import column, read_wrdata
 from sizing import corners as corner_table
 from sizing import design, errors, spice, wires
 
@@ -38,7 +42,19 @@ TARGETS = {
     "noise_uv": 120.0,
     "ron_ohm": 150.0,
     "tail_v": 0.2,
+    "slew_ratio": 0.2,
 }
+
+# During the rising slew M8 carries the tail's current through Cc and charges the output node, and
+# M7 takes what is left, so M8 at 1.25 times I_tail (1 + C_out/Cc) leaves M7 a fifth of its current.
+
+# M7's drain current and the quiescent currents of M8 and the tail, from the fast-mode settling run
+OTA = "xdut.xota"
+DEVICES = {"i7": ("xm7", "nfet_01v8"), "i8": ("xm8", "pfet_01v8_lvt"), "i5": ("xm5", "pfet_01v8_lvt")}
+QUIET_NS = 2
+
+# M8's current at +5 and -5 percent, set through the width of its diode xm9
+I8_STEPS = {"settle_i8_high": 1.05, "settle_i8_low": 0.95}
 
 
 def netlists(cells):
@@ -64,17 +80,71 @@ def parameters(mode):
     return f".param fast={setting['fast']} period={setting['period']} step={setting['step']}\n"
 
 
-def bench_deck(title, header, mode, body, start=()):
+def bench_deck(title, header, mode, body, start=(), after=""):
     """A deck that includes a bench body unchanged, after the candidate's netlists in cells.spice.
 
     start holds the files that the body needs before it: the warm-up and the analog core with its
-    control pins.
+    control pins. after holds the tool's own lines, which follow the body.
     """
     first = "".join(f".include {path}\n" for path in start)
-    return f"{title}\n{header}{parameters(mode)}.include cells.spice\n{first}.include {body}\n{FINISH}.end\n"
+    return f"{title}\n{header}{parameters(mode)}.include cells.spice\n{first}.include {body}\n{after}{FINISH}.end\n"
 
 
-def run_bench(folder, name, title, header, cells, mode, body, start=()):
+def device_current(name):
+    device, model = DEVICES[name]
+    return f"@m.{OTA}.{device}.msky130_fd_pr__{model}[id]"
+
+
+def slew_record():
+    """Lines that save the output stage's currents and write them, with the clock, to slew.dat.
+
+    A .save line adds to the body's own save command, and a second control block runs after the
+    body's, while its transient is still the current plot.
+    """
+    saves = " ".join(device_current(name) for name in DEVICES)
+    lets = "".join(f"let {name} = {device_current(name)}\n" for name in DEVICES)
+    return (f".save {saves}\n.control\n{lets}set wr_singlescale\nset wr_vecnames\n"
+            f"wrdata slew.dat {' '.join(DEVICES)} vout clk vdd\n.endc\n")
+
+
+def slew_figures(path, late_ns, holds=2):
+    """M7's smallest current in the rising judged hold over its current just before that hold.
+
+    The rising hold is the judged hold with the higher settled output. Its quiescent point lies
+    QUIET_NS before the clock's fall, and its smallest current is sought up to late_ns into it.
+    """
+    _, columns = read_wrdata(path)
+    time = column(columns, "time", path)
+    clock = column(columns, "clk", path)
+    output = column(columns, "vout", path)
+    threshold = 0.5 * float(np.max(column(columns, "vdd", path)))
+    edges = crossings(time, clock, threshold, falling=True)
+    if len(edges) < holds:
+        raise MeasureError(f"{path}: {len(edges)} holds, expected at least {holds}")
+    late = late_ns * 1e-9
+    if time[-1] < edges[-1] + late:
+        raise MeasureError(f"{path}: the record ends before the last hold is judged")
+    settled = [value_at(time, output, edge + late) for edge in edges[-holds:]]
+    edge = edges[-holds:][int(np.argmax(settled))]
+    if max(settled) - min(settled) < 0.1:
+        raise MeasureError(f"{path}: no rising step among the judged holds")
+
+    # read the quiescent currents, then M7's smallest in the hold
+    before = edge - QUIET_NS * 1e-9
+    quiescent = {name: value_at(time, column(columns, name, path), before) for name in DEVICES}
+    if quiescent["i7"] <= 0:
+        raise MeasureError(f"{path}: M7 carries no current before the rising hold")
+    inside = (time >= edge) & (time <= edge + late)
+    lowest = float(np.min(column(columns, "i7", path)[inside]))
+    return {
+        "slew_ratio": lowest / quiescent["i7"],
+        "i7_ua": quiescent["i7"] * 1e6,
+        "i8_ua": abs(quiescent["i8"]) * 1e6,
+        "tail_ua": abs(quiescent["i5"]) * 1e6,
+    }
+
+
+def run_bench(folder, name, title, header, cells, mode, body, start=(), after=""):
     """Write the candidate's netlists into the run folder, then run one bench body on them."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -85,7 +155,7 @@ def run_bench(folder, name, title, header, cells, mode, body, start=()):
         stale.unlink()
     (folder / "cells.spice").write_text(netlists(cells))
 
-    output = spice.run(bench_deck(title, header, mode, body, start), folder, name)
+    output = spice.run(bench_deck(title, header, mode, body, start, after), folder, name)
     failed = [line for line in output.splitlines() if line.lower().startswith("error") or "doanalyses" in line.lower()]
     if failed:
         raise spice.SpiceError(f"{folder / name}.sp: {failed[0].strip()}")
@@ -112,10 +182,33 @@ def run_noise(folder, header, cells, mode):
     return {"noise_uv": result["total"] * 1e6}
 
 
-def run_settle(folder, header, cells, mode):
-    run_bench(folder, "settle", f"Settling, {mode} mode", header, cells, mode, SETTLE_BODY, start=CORE)
+def settle_figure(folder, mode):
     error = settle_error(Path(folder) / "settle.dat", MODES[mode]["settle_ns"], LATE_NS, 2)
-    return {"settle_mv": abs(error) * 1e3}
+    return abs(error) * 1e3
+
+
+def run_settle(folder, header, cells, mode):
+    """Settling, and in fast mode the output stage's slew figures from the same run."""
+    after = slew_record() if mode == "fast" else ""
+    run_bench(folder, "settle", f"Settling, {mode} mode", header, cells, mode, SETTLE_BODY, start=CORE, after=after)
+    figures = {"settle_mv": settle_figure(folder, mode)}
+    if mode == "fast":
+        figures.update(slew_figures(Path(folder) / "slew.dat", LATE_NS))
+    return figures
+
+
+def i8_variant(cells, factor):
+    """The cells with M8's current scaled by factor: M8 mirrors xm9 at the same length, so xm9's width is divided."""
+    return dict(cells, ota=design.scaled(cells["ota"], "xm9", "w", 1 / factor))
+
+
+def settle_runner(kind):
+    def run(folder, header, cells, mode):
+        cells = i8_variant(cells, I8_STEPS[kind])
+        run_bench(folder, "settle", f"Settling, {mode} mode, M8 at {I8_STEPS[kind]:g} times its current", header,
+                  cells, mode, SETTLE_BODY, start=CORE)
+        return {f"{kind}_mv": settle_figure(folder, mode)}
+    return run
 
 
 def run_memory(folder, header, cells, mode):
@@ -141,12 +234,19 @@ RUNNERS = {
     "supply": run_supply,
     "switch": run_switch,
     "noise": run_noise,
+    **{kind: settle_runner(kind) for kind in I8_STEPS},
 }
 
 
 def benches_for(corner, mode):
-    """Benches of one corner and mode: supply current at tt only, the switch once a corner."""
-    names = ["loops", "settle", "memory", "noise"]
+    """Benches of one corner and mode: supply current at tt only, the switch and M8's variants in fast mode."""
+    names = ["loops", "settle"]
+
+    # Slow mode runs settling once, because its holds settle over five times as long and each
+    # variant would cost as much as five fast runs.
+    if mode == "fast":
+        names += list(I8_STEPS)
+    names += ["memory", "noise"]
     if corner == "tt":
         names.append("supply")
     if mode == "fast":
@@ -154,8 +254,17 @@ def benches_for(corner, mode):
     return names
 
 
-SPECS = ["settle", "memory", "pm_track_low", "pm_track_high", "pm_hold", "gain", "noise", "tail_headroom", "supply",
-         "ron"]
+SPECS = ["settle", "slew", "memory", "pm_track_low", "pm_track_high", "pm_hold", "gain", "noise", "tail_headroom",
+         "supply", "ron"]
+
+
+def settle_worst(figures, mode):
+    """Worst settling figure of the nominal run and, in fast mode, of M8's variants; nan if any is missing."""
+    names = ["settle_mv"] + ([f"{kind}_mv" for kind in I8_STEPS] if mode == "fast" else [])
+    values = [figures.get(name, math.nan) for name in names]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        return math.nan
+    return max(values)
 
 
 def judge(corner, mode, figures):
@@ -164,7 +273,7 @@ def judge(corner, mode, figures):
     get = lambda name: figures.get(name, math.nan)
     low, high = TARGETS["pm_track"]
     items = [
-        ("settle", where, errors.at_most(get("settle_mv"), TARGETS["settle_mv"])),
+        ("settle", where, errors.at_most(settle_worst(figures, mode), TARGETS["settle_mv"])),
         ("memory", where, errors.at_most(get("memory_mv"), TARGETS["memory_mv"])),
         ("pm_track_low", where, errors.at_least(get("pm_track"), low)),
         ("pm_track_high", where, errors.at_most(get("pm_track"), high)),
@@ -177,6 +286,7 @@ def judge(corner, mode, figures):
         items.append(("supply", where, errors.at_most(get("idd_ma"), MODES[mode]["idd_max"])))
     if mode == "fast":
         items.append(("ron", where, errors.at_most(get("ron_ohm"), TARGETS["ron_ohm"])))
+        items.append(("slew", where, errors.at_least(get("slew_ratio"), TARGETS["slew_ratio"])))
     return items
 
 

@@ -83,3 +83,21 @@ def test_a_pattern_sets_every_matching_device():
     assert all(" l=1.5" in line for line in segments)
     with pytest.raises(design.DesignError, match="no device matches"):
         design.devices(CASE, ["xq*"])
+
+
+def test_degeneration_length_sets_both_resistors():
+    cells = design.read_cells()
+    variable = next(item for item in design.VARIABLES if item.name == "degeneration_l")
+    assert (variable.low, variable.high) == (0.8, 2.0)
+    changed = design.apply(cells, {"degeneration_l": 1.7})
+    for device in ("xrd3", "xrd4"):
+        assert " l=1.7 " in line_of(changed["ota"], device) + " "
+    assert design.current(changed)["degeneration_l"] == pytest.approx(1.7)
+    assert line_of(changed["ota"], "xm3") == line_of(cells["ota"], "xm3")
+
+
+def test_scaled_width_keeps_junctions_consistent():
+    text = design.scaled(CASE, "xm1", "w", 0.5)
+    assert line_of(text, "xm1") == line_of(design.rewrite(CASE, "xm1", "w", 64), "xm1")
+    with pytest.raises(design.DesignError):
+        design.scaled(CASE, "xm10", "mult", 2)

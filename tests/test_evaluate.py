@@ -1,11 +1,14 @@
+import itertools
 import math
+import re
 
 import pytest
 
 from sizing import errors, evaluate
 
 GOOD = {"settle_mv": 0.2, "memory_mv": 0.05, "pm_track": 62.0, "pm_hold": 80.0, "gain_db": 75.0,
-        "noise_uv": 100.0, "tail_v": 0.4, "idd_ma": 0.5, "ron_ohm": 90.0}
+        "noise_uv": 100.0, "tail_v": 0.4, "idd_ma": 0.5, "ron_ohm": 90.0, "slew_ratio": 0.5,
+        "settle_i8_high_mv": 0.2, "settle_i8_low_mv": 0.2}
 
 
 def test_a_good_point_has_no_positive_error():
@@ -62,7 +65,8 @@ def test_bench_deck_includes_the_body_unchanged(tmp_path):
 
 
 def test_benches_cover_every_corner_and_mode():
-    assert evaluate.benches_for("tt", "fast") == ["loops", "settle", "memory", "noise", "supply", "switch"]
+    fast = [name for name in evaluate.benches_for("tt", "fast") if name not in evaluate.I8_STEPS]
+    assert fast == ["loops", "settle", "memory", "noise", "supply", "switch"]
     assert evaluate.benches_for("ff_hot", "slow") == ["loops", "settle", "memory", "noise"]
 
 
@@ -109,3 +113,117 @@ def test_every_judged_specification_is_listed():
     judged = {spec for corner, mode in (("tt", "fast"), ("ss_cold", "slow")) for spec, _, _ in
               evaluate.judge(corner, mode, GOOD)}
     assert judged == set(evaluate.SPECS)
+
+
+def test_the_variants_of_m8_run_in_fast_mode_only():
+    for corner in ("tt", "ff_rc_high", "ss_cold"):
+        fast = evaluate.benches_for(corner, "fast")
+        assert [name for name in fast if name.startswith("settle_")] == ["settle_i8_high", "settle_i8_low"]
+        assert len(set(fast)) == len(fast)
+        assert not [name for name in evaluate.benches_for(corner, "slow") if name.startswith("settle_")]
+    assert set(evaluate.I8_STEPS) <= set(evaluate.RUNNERS)
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations([0.1, 0.3, 0.2])))
+def test_settling_is_judged_on_the_worst_of_three_runs(order):
+    names = ["settle_mv", "settle_i8_high_mv", "settle_i8_low_mv"]
+    figures = dict(GOOD, **dict(zip(names, order)))
+    error = {spec: value for spec, _, value in evaluate.judge("ff_rc_high", "fast", figures)}["settle"]
+    assert error == pytest.approx(0.3 / 0.35 - 1)
+
+
+def test_slow_mode_judges_settling_on_its_one_run():
+    figures = dict(GOOD, settle_mv=0.1)
+    del figures["settle_i8_high_mv"], figures["settle_i8_low_mv"]
+    error = {spec: value for spec, _, value in evaluate.judge("tt", "slow", figures)}["settle"]
+    assert error == pytest.approx(0.1 / 0.35 - 1)
+
+
+@pytest.mark.parametrize("variant", ["settle_i8_high_mv", "settle_i8_low_mv"])
+@pytest.mark.parametrize("bad", [None, math.nan, math.inf])
+def test_a_failed_variant_fails_settling(variant, bad):
+    figures = dict(GOOD)
+    if bad is None:
+        del figures[variant]
+    else:
+        figures[variant] = bad
+    spec, where, error = errors.worst(evaluate.judge("tt", "fast", figures))
+    assert (spec, where, error) == ("settle", "tt/fast", errors.FAILED)
+
+
+def test_the_slew_ratio_is_judged_in_fast_mode_only():
+    items = evaluate.judge("ff_rc_high", "fast", dict(GOOD, slew_ratio=0.1))
+    spec, where, error = errors.worst(items)
+    assert (spec, where) == ("slew", "ff_rc_high/fast")
+    assert error == pytest.approx(1 - 0.1 / evaluate.TARGETS["slew_ratio"])
+    assert "slew" not in {spec for spec, _, _ in evaluate.judge("tt", "slow", GOOD)}
+
+
+def line_of(text, device):
+    return next(line for line in text.splitlines() if line.split()[:1] == [device])
+
+
+def test_the_variants_change_only_the_width_of_xm9():
+    cells = evaluate.design.read_cells()
+    width = float(re.search(r"\bw=([0-9.]+)", line_of(cells["ota"], "xm9")).group(1))
+    for factor, expected in ((1.05, width / 1.05), (0.95, width / 0.95)):
+        variant = evaluate.i8_variant(cells, factor)
+        assert {name for name in cells if variant[name] != cells[name]} == {"ota"}
+        before, after = cells["ota"].splitlines(), variant["ota"].splitlines()
+        assert len(before) == len(after)
+        changed = [number for number, (old, new) in enumerate(zip(before, after)) if old != new]
+        assert [after[number].split()[0] for number in changed] == ["xm9"]
+        line = line_of(variant["ota"], "xm9")
+        assert float(re.search(r"\bw=([0-9.]+)", line).group(1)) == pytest.approx(expected, abs=0.006)
+        area, perimeter = evaluate.design.junctions(float(re.search(r"\bw=([0-9.]+)", line).group(1)), 1)
+        assert f"ad={area:g} " in line and f"pd={perimeter:g} " in line
+
+
+def test_a_failed_variant_run_is_reported_and_fails_settling(tmp_path, monkeypatch):
+    def broken(folder, header, cells, mode):
+        raise evaluate.spice.SpiceError("output is truncated: the end marker is missing")
+
+    good = {"loops": {key: GOOD[key] for key in ("pm_track", "pm_hold", "gain_db", "tail_v")},
+            "settle": {"settle_mv": 0.1, "slew_ratio": 0.5}, "settle_i8_high": {"settle_i8_high_mv": 0.1},
+            "memory": {"memory_mv": 0.05}, "noise": {"noise_uv": 100.0}, "supply": {"idd_ma": 0.5},
+            "switch": {"ron_ohm": 90.0}}
+    runners = {kind: (lambda values: lambda *args: dict(values))(values) for kind, values in good.items()}
+    runners["settle_i8_low"] = broken
+    monkeypatch.setattr(evaluate, "RUNNERS", runners)
+    monkeypatch.setattr(evaluate.wires, "load", lambda cells: cells)
+    monkeypatch.setattr(evaluate.corner_table, "header", lambda *args, **keys: "* header\n")
+    lines = []
+    evaluator = evaluate.Evaluator(["tt"], ["fast"], tmp_path, 2, report=lines.append)
+    items, figures = evaluator({name: f"* {name}\n" for name in evaluate.design.LEAVES})
+    assert errors.worst(items) == ("settle", "tt/fast", errors.FAILED)
+    assert any("settle_i8_low failed" in line for line in lines)
+    assert figures[("tt", "fast")]["settle_i8_high_mv"] == 0.1
+
+
+def test_the_fast_settling_deck_records_the_output_stage_after_the_body():
+    text = evaluate.bench_deck("Title", "* header\n", "fast", evaluate.SETTLE_BODY, evaluate.CORE,
+                               evaluate.slew_record())
+    body = text.index(f".include {evaluate.SETTLE_BODY}\n")
+    save = text.index(".save @m.xdut.xota.xm7.msky130_fd_pr__nfet_01v8[id] ")
+    assert body < save < text.index("wrdata slew.dat i7 i8 i5 vout clk vdd\n") < text.index("sizing_run_complete")
+    assert "@m.xdut.xota.xm8.msky130_fd_pr__pfet_01v8_lvt[id]" in text
+    assert "@m.xdut.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[id]" in text
+
+
+def test_the_final_table_has_the_slew_row():
+    from sizing.__main__ import table
+
+    items = []
+    for mode in ("fast", "slow"):
+        items += evaluate.judge("ff_rc_high", mode, dict(GOOD, slew_ratio=0.1))
+    lines = table(items, ["ff_rc_high"], ["fast", "slow"]).splitlines()
+    rows = {line.split()[0]: line.split()[1:] for line in lines[1:]}
+    assert float(rows["slew"][0]) == pytest.approx(1 - 0.1 / evaluate.TARGETS["slew_ratio"], abs=1e-4)
+    assert rows["slew"][1] == "-"
+
+
+def test_the_default_corners_include_ff_rc_high():
+    from sizing.__main__ import CORNERS
+
+    assert len(CORNERS) == 7 and "ff_rc_high" in CORNERS
+    assert set(CORNERS) <= set(evaluate.corner_table.load_corners())
