@@ -84,7 +84,8 @@ def test_corner_names_avoid_the_locked_ones():
 
 def test_rows_come_from_the_configuration():
     config = crossings.read_config(crossings.CONFIG)
-    assert [row.name for row in crossings.rows_of(config, "settle_fast")] == ["settle_fast", "settle_fast_fs_hot"]
+    assert [row.name for row in crossings.rows_of(config, "settle_fast")] == [
+        "settle_fast", "settle_fast_fs_hot", "settle_fast_margin"]
     assert crossings.rows_of(config, "settle_fast")[0].limit == "at most 0.5 mV"
     assert {row.name for row in crossings.rows_of(config, "loop_slow")} == {"pm_hold_slow", "pm_track_slow"}
     assert {"function", "memory"} <= {row.name for row in crossings.rows_of(config, "function")}
@@ -102,6 +103,7 @@ def test_command_sets_one_corner_supply_and_temperature():
     assert argv[:4] == ["signoff", "sim", "build/crossings/corners/cross_fs_typ.toml", "settle_fast"]
     assert argv[argv.index("--corner") + 1] == "cross_fs_typ"
     assert "vdd=1.62" in argv and "temp=-40" in argv
+    assert argv[argv.index("--samples") + 1] == "0"
     assert argv[argv.index("-j") + 1] == "1"
 
 
@@ -287,7 +289,9 @@ def test_main_reports_progress_and_keeps_every_case(tmp_path, monkeypatch, capsy
     assert sum(line.startswith("[") for line in out.splitlines()) == 28
     text = table.read_text()
     assert "python3 tools/crossings.py --benches droop" in text
-    assert text.count("stand-in crash") == 4
+    droop_rows = len(crossings.rows_of(crossings.read_config(crossings.CONFIG), "droop"))
+    assert droop_rows == 2
+    assert text.count("stand-in crash") == 4 * droop_rows
     assert "Of 28 cases, 24 met every row, 4 missed at least one and 0 were not run." in text
     outcomes, *_ = crossings.load(tmp_path / "results.json")
     assert len({outcome.case for outcome in outcomes}) == 28

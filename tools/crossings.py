@@ -127,9 +127,10 @@ def read_config(path, root=ROOT, seen=None):
 
 
 def rows_of(config, bench):
+    """Rows that judge a bench's figure, less stretch rows and the mismatch rows, which a crossing's nominal run can't judge."""
     found = []
     for entry in config["spec"]:
-        if entry.get("figure", "").split(".", 1)[0] != bench or entry.get("stretch"):
+        if entry.get("figure", "").split(".", 1)[0] != bench or entry.get("stretch") or entry.get("samples"):
             continue
         found.append(Row(entry["name"], entry["figure"], entry.get("unit", ""), entry.get("min"), entry.get("max")))
     return found
@@ -149,7 +150,7 @@ def corner_config(case, config=CONFIG):
 
 def command(case, config_path, folder):
     return ["signoff", "sim", str(config_path), case.bench, "--corner", case.corner,
-            "--at", f"vdd={case.vdd:g}", "--at", f"temp={case.temp:g}", "--out", str(folder), "-j", "1"]
+            "--at", f"vdd={case.vdd:g}", "--at", f"temp={case.temp:g}", "--samples", "0", "--out", str(folder), "-j", "1"]
 
 
 def run(case, rows, work):
