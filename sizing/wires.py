@@ -77,13 +77,26 @@ def annotate(cell_text, cell, wires):
 
 
 def load(cells, folder=FOLDER):
-    """The cells with the wire capacitors of every drawn block added; a missing wire file fails."""
+    """The cells with the wire capacitors of every drawn block added; a missing wire file fails.
+
+    A wire file written for another schematic fails too, because its capacitors to a net that
+    the schematic no longer has would load a floating node.
+    """
     result = dict(cells)
     for cell in DRAWN:
         path = Path(folder) / f"{cell}.spice"
         if not path.is_file():
             raise WireError(f"missing {path}; run make wire-loads")
-        result[cell] = annotate(cells[cell], cell, path.read_text())
+        text = path.read_text()
+        known = nets(cells[cell], cell)
+        for line in text.splitlines():
+            words = line.split()
+            if not words or line.startswith("*"):
+                continue
+            unknown = [net for net in words[1:3] if net not in known]
+            if len(words) != 4 or unknown:
+                raise WireError(f"{path}: {line.strip()} does not fit the schematic of {cell}; run make wire-loads")
+        result[cell] = annotate(cells[cell], cell, text)
     return result
 
 

@@ -62,6 +62,18 @@ def test_a_missing_wire_file_fails(tmp_path):
         wires.load({"ota": SCHEMATIC, "bootswitch": SCHEMATIC}, tmp_path)
 
 
+def test_a_wire_file_for_another_schematic_fails(tmp_path):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    (extracted / "ota.spice").write_text(EXTRACTED)
+    (extracted / "bootswitch.spice").write_text(EXTRACTED.replace("ota", "bootswitch"))
+    cells = {"ota": SCHEMATIC, "bootswitch": SCHEMATIC.replace("ota", "bootswitch")}
+    wires.write(extracted, tmp_path / "wires", cells)
+    renamed = dict(cells, ota=SCHEMATIC.replace("mid", "zero"))
+    with pytest.raises(wires.WireError, match="c_wire_Cw1 mid vss"):
+        wires.load(renamed, tmp_path / "wires")
+
+
 def test_the_committed_wire_files_fit_the_committed_schematics():
     cells = evaluate.design.read_cells()
     loaded = wires.load(cells)
