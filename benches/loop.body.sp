@@ -24,7 +24,7 @@ vp2b p2b 0 {vdd}
 xsample vin vb p1 p1b vdd 0 bootswitch
 xflip vout vb p2 p2b vdd 0 bootswitch
 xsampler vb x vout vcm vcmf p1e p1eb vdd vdd 0 sampler
-xota vcmf x oa ibias speed vdd 0 ota
+xota vcmf x oa ibias speed vdd vdd 0 ota
 xbias ibias speed vdd 0 bias
 vprobe vout step dc 0 ac 0
 vstep step oa dc 0 pulse(0 10m 100n 0.2n 0.2n 1 2)

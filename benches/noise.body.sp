@@ -26,7 +26,7 @@ xsample vin vb p1 p1b vdd 0 bootswitch
 xflip vout vb p2 p2b vdd 0 bootswitch
 xsampler vb x vout vcm vcmf p1e p1eb vdd vdd 0 sampler
 vdiff vcmf inp dc 0 ac 0
-xota inp x vout ibias speed vdd 0 ota
+xota inp x vout ibias speed vdd vdd 0 ota
 xbias ibias speed vdd 0 bias
 
 * sampled value, vb less (1 + Cp/Cs) times x

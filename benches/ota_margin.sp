@@ -10,7 +10,7 @@ vcm cms 0 0.6
 rcm cms inp 1k
 
 * follower with the ADC load, broken at the inverting input for injection
-xdut inp inn out ibias fast vdd 0 ota
+xdut inp inn out ibias fast vdd vdd 0 ota
 cload out 0 1p
 vinj inn out dc 0 ac 0
 iinj 0 out dc 0 ac 0

@@ -86,7 +86,7 @@ def sampler_nets(**nets):
 
 def ota_lines(netlist, inp="vcmf", inn="x", out="vout"):
     return (netlist.line("xota", "ota", {"inp": inp, "inn": inn, "out": out, "ibias": "ibias", "fast": "speed",
-                                         "vdd": "vdd", "vss": "0"}) + "\n"
+                                         "ready": "vdd", "vdd": "vdd", "vss": "0"}) + "\n"
             + netlist.line("xbias", "bias", {"ibias": "ibias", "fast": "speed", "vdd": "vdd", "vss": "0"}) + "\n")
 
 
