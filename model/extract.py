@@ -16,6 +16,7 @@ TAIL_FLOOR = 50e-6
 LATE_SHARE = 5e-3
 LATE_FLOOR = 20e-6
 LATE_SPAN = 30
+LATE_PEAK = 10 * LATE_FLOOR
 
 
 def crossing_time(time, signal, level):
@@ -100,25 +101,32 @@ def after_slewing(size, time, vout, rate, tau):
     that start's delay after the hand-over.
 
     The hand-over comes when the error is the slew rate times `tau`, and the error is positive
-    while the output is short of its final value. The decay is fitted over the last stretch of
-    one sign between LATE_SHARE of the step and LATE_FLOOR, from its peak, within LATE_SPAN
-    time constants of the hand-over.
+    while the output is short of its final value. The decay is fitted over the stretch of one
+    sign between LATE_SHARE of the step and LATE_FLOOR, within LATE_SPAN time constants of the
+    hand-over, from its peak: the last stretch whose peak reaches LATE_PEAK, or the last of all
+    where none does.
     """
     direction = 1.0 if size > 0 else -1.0
     handover = max(abs(size) - rate * tau, 0.0) / rate
     error = direction * (vout[-1] - vout)
-    candidates = np.nonzero((time > handover) & (time < handover + LATE_SPAN * tau) & (np.abs(error) > LATE_FLOOR))[0]
+    usable = (time > handover) & (time < handover + LATE_SPAN * tau) & (np.abs(error) > LATE_FLOOR) \
+        & (np.abs(error) < LATE_SHARE * abs(size))
+    candidates = np.nonzero(usable)[0]
     if candidates.size == 0:
         raise ModelError("the large step leaves no error to fit after slewing")
-    end = candidates[-1]
-    sign = np.sign(error[end])
-    start = end
-    while start > 0 and time[start - 1] > handover and np.sign(error[start - 1]) == sign \
-            and abs(error[start - 1]) < LATE_SHARE * abs(size):
-        start -= 1
+
+    # split the candidates into stretches of one sign and keep the last one that matters
+    # A slow-mode overshoot that decays through zero can leave a stretch of tens of microvolts
+    # after it. Fitted as the decay, that stretch put its start beyond 300 ns at fs_hot.
+    breaks = np.nonzero((np.diff(candidates) > 1) | (np.diff(np.sign(error[candidates])) != 0))[0] + 1
+    stretches = np.split(candidates, breaks)
+    significant = [stretch for stretch in stretches if np.max(np.abs(error[stretch])) >= LATE_PEAK]
+    chosen = (significant or stretches)[-1]
+    start, end = int(chosen[0]), int(chosen[-1])
 
     # an overshoot grows first, so the decay starts at the stretch's peak
     start += int(np.argmax(np.abs(error[start:end + 1])))
+    sign = np.sign(error[end])
     if end - start < 5:
         raise ModelError("the large step's error after slewing has too few points of one sign")
     inside = slice(start, end + 1)

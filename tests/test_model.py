@@ -168,6 +168,21 @@ def test_each_direction_of_a_large_step_keeps_what_slewing_leaves():
         extract.settling_parameters(flat, lambda vout: 0.0)
 
 
+def test_a_small_stretch_after_an_overshoot_is_not_taken_for_its_decay():
+    # a slow-mode rise overshoots by 3 mV 40 ns after its hand-over and decays with 30 ns, and a
+    # slow part of 60 uV leaves a stretch of the other sign above the floor from about 450 ns
+    time = np.linspace(0, 2000e-9, 20001)
+    rate, tau = 2.6e6, 25e-9
+    after = ((-3e-3, 30e-9, 40e-9), (3e-3, 30e-9, 40e-9))
+    rise = equations.settling(0.6, 1.2, time, rate, rate, tau, after)
+    slow = -60e-6 * np.exp(-time / 1.5e-6)
+    residue, decay, late = extract.after_slewing(0.6, time, rise + slow, rate, tau)
+    print("residue", residue, "decay", decay, "late", late)
+    assert -5e-3 < residue < -2e-3
+    assert decay == pytest.approx(30e-9, rel=0.2)
+    assert late < 100e-9
+
+
 def test_extraction_needs_every_kind_of_step():
     time = np.linspace(0, 600e-9, 601)
     rise = (0.6, time, equations.settling(0.6, 1.2, time, 30e6, 30e6, 4e-9))
