@@ -446,3 +446,132 @@ The crossing run on commit e1104fa (the sizes of the noise redesign, ``python3 t
 All three misses sit at 1.62 V and 105 C with resistors and capacitors high. ``settle_fast`` reads 0.949 mV at the ff process against 0.5 mV (0.418 mV at tt and 0.093 mV at fs, the sign-off corner fs_hot), and ``droop`` 0.986 mV at ff and 0.446 mV at tt against 0.25 mV. The record at the ff crossing shows the rise to 1.2 V still slewing 40 ns into the hold, then 8.8 mV above its final value at 60 ns and 0.95 mV at 80 ns, and the droop testbench's difference from 80 to 580 ns reads the same decay. The model's hold-loop testbench at that crossing gives a slew rate of 14.2 V/us, against 22.3 V/us at tt, and an overshoot that decays with 6.7 ns, and ``model_fast`` there agrees with the transistors within 0.076 mV (``signoff sim`` of ``model_fast`` at the crossing on the work tree that became commit 64c0e65). The high capacitors slow the first stage's slew through Cc, now 7.2 pF, and the output's 5 pF, both of the noise redesign. The run on commit 109998b, before it, read 0.286 mV for ``settle_fast`` at this crossing.
 
 Elsewhere ``function`` is at most 6.02 mV (sf, low, 1.98 V, 105 C), ``memory`` at most 0.096 mV (the same ff crossing), ``settle_slow`` at most 0.035 mV, and the track margins at least 63.0 degrees in fast mode and 68.5 degrees in slow mode. The three misses are not mended. Faster slew needs more tail current, and the pair's headroom at ss_hot and fs_hot bounds it (output noise with the unused supply current, above). They stand in ``signoff/pending`` as one entry.
+
+Output stage slew, settling under mismatch and slow-mode noise
+--------------------------------------------------------------
+
+The review of the noise redesign found four faults (design review, cases 29 to 32): ``settle_fast`` at fs_hot passed by a cancellation, M7 starved during the rising slew at the ff process with resistors and capacitors high at 1.62 V and 105 C, the slow mode's noise could be reached with a degenerated mirror, and M8's gate filter set the start-up and the mode change. That crossing is now the sign-off corner ``ff_rc_high``. The OTA changed as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Part
+     - Before
+     - Now
+   * - Tail M5
+     - 445.4 um, 186 uA at tt
+     - 383.2 um, 160 uA at tt
+   * - M8, with M7 scaled with it
+     - 72 times M9, 360 uA at tt
+     - 89 times M9, about 490 uA at tt
+   * - Cc
+     - 7.2 pF in both modes
+     - 6.0 pF in fast mode, 7.5 pF in slow mode (1.5 pF switched in on the zero side)
+   * - Slow-mode damping
+     - 590 ohm in series with Rz, shorted in fast mode
+     - none; Rz alone in both modes
+   * - Mirror in slow mode
+     - as in fast mode
+     - 3.75 kohm under each device, shorted by an lvt switch in fast mode
+   * - M8's gate while ``ready`` is low
+     - charged by M9 alone (5 uA, 1 uA in slow mode)
+     - a second diode of four M9 units, fed with four times M9's current, joined by an lvt transmission gate
+
+Slew condition. While the output rises, M8 carries the tail's current through Cc and charges the output node at the same slew, and M7 takes what is left. So M7's smallest current through the rise, over its current before the step, reads the margin directly: M8 at 1.25 times I_tail (1 + C_out/Cc) leaves M7 a fifth of its current, and a quarter corresponds to 1.33 times. The settling testbench with M7's, M8's and the tail's currents saved (schematic, ``@m`` probes, 1.62 V) gives the figures below. With the old sizes M7 fell to 12 percent at ff_rc_high (275 to 32 uA, the review's run). The sizing tool now carries this ratio as an error with a target of a fifth at every corner, from its fast settling run with the extracted wire loads.
+
+=====================================  ==========  ==========  ==========
+Run                                    tt          fs_hot      ff_rc_high
+=====================================  ==========  ==========  ==========
+M8 84 times M9, tail 150 uA            31 percent  not run     not run
+M8 84 times M9, tail 160 uA            not run     30 percent  26 percent
+Tool, M8 84 times M9, wire loads       24 percent  30 percent  25 percent
+Tool, M8 87 times M9, wire loads       27 percent  31 percent  29 percent
+=====================================  ==========  ==========  ==========
+
+In slow mode M8 carries relatively less: at fs_hot M8 is 59.5 uA against a tail of 24.5 uA, 2.43 times, where fast mode has 2.8 times (schematic, M8 87 times M9), and M7 keeps 22.5 percent through the rise. On the extracted core the slow rise at fs_hot then overshoots by about 2 to 5 mV after it has slewed, which ``settle_slow`` reads 400 ns into the hold (below).
+
+Settling at fs_hot. Once M8 had its margin, the rise at fs_hot lost its overshoot and showed what the cancellation had hidden: the hold loop settled with 8.6 ns at a crossover of 13.6 MHz and 79 degrees of margin, and ``settle_fast`` read 1.33 mV (attempt 1 below). The first stage binds there. The input pair is in moderate inversion at fs_hot, so gm1 follows the tail less than in proportion, and a larger tail helped little (attempt 4), while a smaller Cc raised the crossover and the slew together (attempt 3). With Cc at 6.0 pF and the slow-mode series resistor gone, the rise settles without ringing (attempt 8), and the tail was brought back to 160 uA. That keeps the first stage's slew at the high-resistor crossing where it was, 17.3 V/us at 114 uA against 16.8 V/us at 133 uA before (each over Cc at the high capacitor corner). So the tail keeps its slew there by a smaller Cc for the same slew current, not by a new bias or by more current, and carries 160 uA at tt and 114 uA at ff_rc_high.
+
+Settling under mismatch. The extracted core settles more slowly than the schematic at ff_rc_high (0.116 against 0.009 mV at nominal with M8 84 times M9), with a small overshoot after the slew from the drawn capacitance at out and at M7's gate. With M8 84 times M9, ten mismatch samples read up to 0.631 mV at ff_rc_high and 0.458 mV at fs_hot (``signoff sim signoff/ibahold.toml settle_fast`` on the extracted core of the work tree). The samples that missed slewed later and overshot more, as M7 starves when the mirror chain to M8 comes out low. With M8 89 times M9 the worst sample read 0.185 mV at ff_rc_high and 0.347 mV at fs_hot (same command). The sizing tool judges settling with M8's current at +5 and -5 percent, which read 0.045 and 0.229 mV at ff_rc_high with M8 84 times M9.
+
+Slow-mode noise. In slow mode the mirror is degenerated by 3.75 kohm under each device, which its headroom allows at a fifth of the current, and 1.5 pF more Cc is switched in on the zero side. The slow-mode series resistor in the nulling path is gone, because with the smaller Cc the slow loop keeps 64 to 71 degrees of track margin without it, and its own noise (about 29 uV a segment at ff_hot) goes with it. Both additions slow the slow-mode rise at fs_hot on the extracted core, so they were set against ``settle_slow`` there: with M8 89 times M9, 5.6 kohm and 1.5 pF read 0.490 mV, 3.75 kohm and 1.5 pF 0.396 mV with 115.8 uV of noise at ff_hot, and 5.6 kohm with no switched Cc 0.290 mV with 121.8 uV (``signoff sim`` of ``settle_slow`` at fs_hot and ``noise_slow`` at ff_hot on the extracted core).
+
+M8's gate. While ``ready`` is low a diode of four M9 units, fed with four times M9's current from a copy of M12, is joined to M8's gate. It sits at M9's current density, so the gate does not step when it is released, and its leg is switched off while ``ready`` is high. The first cut joined it through a regular PMOS gated by ``ready``. At ss_cold the gate sits 0.76 V above ground with vdd at 1.62 V, below that PMOS's threshold, so the switch stayed off and ``startup`` still read 3.8 us there; a run with the gate, the reference and ``fast`` saved showed the gate settling with 0.44 us, as on M9 alone. The switch is now an lvt transmission gate, with the lvt PMOS at its 0.35 um minimum length, because the kit has no lvt PMOS model at 0.15 um and Magic's DRC flags it. ``startup`` then read 1.4 to 2.6 us and ``mode`` 3.08 to 3.68 us over the seven corners (``signoff run`` on the work tree with M8 89 times M9). The filter's corner in normal operation is unchanged, about 16 kohm with 20 pF at tt and 39 kohm at fs_hot.
+
+The leg's kill switch sat in series with the source of its current source. At 2 um it dropped enough to leave that source about 4 percent short of four times M12, so the joined diode ran below M9's density and M8's current crept up by 0.3 percent for about a microsecond after ``ready`` rose, which the supply testbench's average caught. At 16 um the step is below 0.1 percent: a 40-period record of ``supply_fast`` at tt (schematic) reads 686.47 uA over the testbench's ten periods and 685.80 uA over the last ten, where the 2 um switch gave 683.64 uA.
+
+Fast-mode noise. The fast mode's estimate rose with the smaller Cc, to 131.7 uV at ff_hot and 122.8 uV at tt on the extracted core (``signoff run`` on the work tree with M8 89 times M9), against 126.0 and 117.5 uV before. Its terms at ff_hot, 105 C (schematic, M8 84 times M9, in power) are 7370 uV^2 from the first stage, which falls as 1/Cc, 7955 uV^2 from the output stage (M7, M8 and Rz), which falls as 1/C_out, and 2650 uV^2 from the sampling network and the bias, which neither capacitor moves. Meeting 120 uV needs 7370/x + 7955/y of at most 11750 uV^2, with x and y the factors on Cc and C_out. At the worst crossing the slew must stay, so the tail grows with x, and M8 must carry the tail times (1 + C_out/Cc) with a margin of 1.33, so M8 grows with both. Scaled to tt from the same runs, the supply is 76 + 360 x + 216 y uA, and its least value under the noise bound is at x = 1.13 and y = 1.52: about 0.81 mA at tt, above the 0.7 mA row. Every OTA current scales 5:1 with ``fast``, so the fast mode's unused current can't be spent without raising the slow mode's, whose 0.159 mA at tt leaves no room under its own row.
+
+Attempts. Each is a ``signoff sim`` run on a copy of the work tree, on the schematic unless it says extracted, with settling at 1.62 V. Sizes not named are those of the row before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - No.
+     - Change
+     - Figures
+   * - 1
+     - M8 86 times M9 (430 uA), M7 scaled, Cc 7.2 pF, tail 186 uA, 3.75 kohm slow-mode degeneration, the fast charge
+     - ``settle_fast`` 1.330 mV at fs_hot, 0.379 at ff_rc_high, 0.108 at ss_hot; hold loop at fs_hot 13.6 MHz and 79.2 degrees; ``noise_slow`` 123.9 uV and ``noise_fast`` 128.7 uV at ff_hot
+   * - 2
+     - 1 with the tail at 175 uA
+     - 1.977, 0.760 and 0.220 mV
+   * - 3
+     - 1 with Cc 6.4 pF
+     - 0.232 mV at fs_hot, 0.017 at ff_rc_high; ``noise_fast`` 132.8 uV and ``noise_slow`` 127.2 uV at ff_hot; fast track margin 65.9 degrees at ff_hot; M7 kept 20 percent at ff_rc_high
+   * - 4
+     - 1 with the tail at 200 uA
+     - 0.824 mV at fs_hot, 0.132 at ff_rc_high
+   * - 5
+     - 1 with M7 1.3 times wider
+     - 1.368 mV at fs_hot, 0.382 at ff_rc_high
+   * - 6
+     - 3 with the output capacitor at 4 pF
+     - 0.409 mV at fs_hot, 0.104 at ff_rc_high
+   * - 7
+     - 3 with 3.6 pF switched into Cc in slow mode
+     - ``noise_slow`` 116.6 uV at ff_hot, but ``settle_slow`` 3.59 mV at fs_hot
+   * - 8
+     - 3 without the slow-mode series resistor
+     - ``noise_slow`` 123.4 uV; ``settle_slow`` 0.014 mV at fs_hot; slow track margins 63.9 to 65.9 degrees (ff_cold, ss_cold, fs_hot)
+   * - 9
+     - 8 with 3 pF switched into Cc in slow mode
+     - ``noise_slow`` 111.5 uV, ``settle_slow`` 0.581 mV at fs_hot
+   * - 10
+     - 8 with Cc 6.0 pF
+     - ``settle_fast`` 0.0064 mV at fs_hot, 0.0053 at ff_rc_high; fast track margin 66.2 degrees at ff_cold
+   * - 11
+     - 10 with the tail at 160 uA, M8 82 times M9, 2.2 pF switched in slow mode
+     - ``settle_fast`` 0.008 to 0.036 mV at tt, ss_cold, ss_hot, fs_hot and ff_rc_high; ``noise_slow`` 115.1 uV; ``settle_slow`` 0.452 mV at fs_hot; M7 kept 24 percent at ff_rc_high
+   * - 12
+     - 11 with M8 84 times M9 and 1.5 pF switched in slow mode
+     - ``settle_fast`` 0.077 mV at fs_hot, 0.009 at ff_rc_high, and 0.164 and 0.016 mV (fs_hot), 0.038 and 0.056 mV (ff_rc_high) with M8 at +5 and -5 percent; ``settle_slow`` 0.089 mV at fs_hot; ``noise_slow`` 117.7 uV and ``noise_fast`` 134.1 uV at ff_hot; ``droop`` 0.018 mV at ff_rc_high; ``supply_fast`` 0.657 mA
+   * - 13
+     - 12 with 5.6 kohm of degeneration
+     - ``noise_slow`` 116.2 uV, ``settle_slow`` 0.114 mV at fs_hot
+   * - 14
+     - 13 with the tail at 150 uA
+     - ``settle_fast`` 0.260 mV at fs_hot; ``settle_slow`` 0.362 mV; ``supply_fast`` 0.647 mA
+   * - 15
+     - 13 with the output capacitor at 3 pF and 2 pF more switched in slow mode (tool, wire loads)
+     - ``settle_fast`` 0.795 mV at fs_hot and 0.374 mV at ff_rc_high: the smaller output capacitor slowed the fast rise, as in 6
+   * - 16
+     - 13 with M7 at 260 and 220 um, and with the tail at 150 uA and Cc at 5.6 pF (tool, wire loads)
+     - 0.107, 0.128 and 0.139 mV at ff_rc_high against 0.098 mV for 13
+   * - 17
+     - 13 extracted
+     - ``settle_fast`` at most 0.116 mV (ff_rc_high) at nominal; ten mismatch samples up to 0.631 mV at ff_rc_high and 0.458 mV at fs_hot
+   * - 18
+     - 17 with M8 89 times M9 and the lvt transmission gate (extracted)
+     - mismatch samples up to 0.185 mV at ff_rc_high and 0.347 mV at fs_hot; ``settle_slow`` 0.491 mV at fs_hot; ``supply_fast`` 0.685 mA and ``supply_slow`` 0.159 mA at tt
+   * - 19
+     - 18 with the slow mode's share of M9's current cut to five sixths (tool, wire loads)
+     - ``supply_slow`` 0.145 mA, but ``settle_slow`` 2.04 mV at fs_hot and 0.544 mV at ff_rc_high
+   * - 20
+     - 18 changed one way at a time (extracted, ``settle_slow`` at fs_hot): M8 at 87 times M9, at 94 times, the tail at 150 uA, Cc at 6.4 pF with 1.1 pF switched, 2.2 pF switched with M8 at 87 times, the nulling resistor at 430 ohm
+     - 0.610, 0.320, 0.577, 0.463, 0.916 and 0.446 mV. M8 at 94 times M9 would take ``supply_slow`` past its 0.16 mA row.
+   * - 21
+     - 18 with 3.75 kohm of degeneration, and with 5.6 kohm and no switched Cc (extracted)
+     - ``settle_slow`` 0.396 and 0.290 mV at fs_hot, ``noise_slow`` 115.8 and 121.8 uV at ff_hot. The first is the design.

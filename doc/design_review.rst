@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by hand calculation against the requirements and the kit's model parameters. Each finding below has a failing case, and the plan was changed for each one. The last column names the bench, project row or test that now covers the case, or the pending entry that will once the part exists.
 
-Cases 11 and 12 come from a second reading of the plan, made the same way. Cases 20 to 23 come from working the control logic's sequences through the whole circuit when it was added, and case 24 from the CPU time of the sign-off run with the logic in place. Cases 25 to 28 come from the design review of the drawn core, which ran the noise testbench on the extracted core and on the schematic and read the model's testbenches.
+Cases 11 and 12 come from a second reading of the plan, made the same way. Cases 20 to 23 come from working the control logic's sequences through the whole circuit when it was added, and case 24 from the CPU time of the sign-off run with the logic in place. Cases 25 to 28 come from the design review of the drawn core, which ran the noise testbench on the extracted core and on the schematic and read the model's testbenches. Cases 29 to 32 come from the review of the noise redesign, which ran the settling testbench under mismatch and at the crossing with resistors and capacitors high, the noise testbench with a slow-mode degeneration of the mirror, and the OTA with its bias with ``fast`` stepped.
 
 .. list-table::
    :header-rows: 1
@@ -179,3 +179,24 @@ The first cut on transistors was reviewed with the project's testbenches run on 
      - medium
      - Each model testbench instances one block (the OTA with its bias), with the other blocks as lumped elements from their own testbenches, and refuses to run with any other block. The model keeps the error that slewing leaves in each direction and fits the slow part first. ``model_fast`` also compares six consecutive full-scale steps. With the auto-zero switch on p1, ``model_fast`` at tt reads 0.367 mV (design notes, model parameters from one block each).
      - ``model_fast`` and ``model_slow`` at every corner (at most 0.097 and 0.077 mV, both at ff_cold, in the CI run on b1cdb23, which caught both planted faults), ``test_each_block_testbench_instances_one_block``, and the planted faults ``fault_circuit_model`` and ``fault_circuit_phase``.
+   * - 29
+     - ``settle_fast`` at fs_hot passed by a cancellation. It read 0.093 mV at nominal but 0.134 to 0.600 mV over six mismatch samples, and 0.652 and 0.747 mV with M8's current moved by -5 and +5 percent. The 80 ns point fell where an overshoot after a 50 ns slew met an undershoot.
+     - high
+     - The output stage got its slew margin (case 30), and with it the rise at fs_hot no longer overshoots. It then settled with the hold loop's own time constant, 8.6 ns at a crossover of 13.6 MHz, and read 1.3 mV, so Cc went from 7.2 to 6.0 pF in fast mode with the tail at 160 uA. The sizing tool judges settling with M8's current at +5 and -5 percent in fast mode at every corner.
+     - The project row ``settle_fast_mismatch`` (ten samples each at fs_hot and ff_rc_high, every sample within 0.5 mV); ``settle_fast`` at the seven corners; the sizing tool's settling target.
+   * - 30
+     - At the ff process with resistors and capacitors high, 1.62 V and 105 C, M8 carried 1.97 times the tail where the rising slew needs about 2. M7 fell from 275 to 32 uA during the rise, and its gate's recovery left 0.95 mV at 80 ns (``settle_fast``) and 0.986 mV of ``droop``.
+     - high
+     - M8 at 89 times its diode (about 490 uA at tt) against a tail of 160 uA, so that M8 carries at least 1.25 times the tail times 1 + C_out/Cc at every corner, which leaves M7 a fifth of its current through the rise. The crossing is the sign-off corner ``ff_rc_high`` and a corner of the sizing search, which carries the condition as M7's smallest current over its quiescent one.
+     - ``settle_fast`` and ``settle_fast_mismatch`` at ``ff_rc_high``, the project row ``droop_ff_rc_high``, the sizing tool's slew error, and the crossing table.
+   * - 31
+     - The pending rows called both noise rows out of reach, but a degeneration of the mirror in slow mode alone took ``noise_slow`` at ff_hot from 131.0 to 119.4 uV on the schematic. The notes also took 0.65 mA as the fast mode's supply limit, where the row is 0.7 mA.
+     - high
+     - In slow mode 5.6 kohm under each mirror device and 1.5 pF more Cc, and the slow-mode series resistor removed. The least supply current that meets 120 uV in fast mode was derived from the measured terms and stands in the pending row (design notes, output stage slew and slow-mode noise).
+     - ``noise_estimate_slow`` and ``noise_slow`` at tt, ss_hot and ff_hot; the pending rows of the fast mode's noise.
+   * - 32
+     - M8's 20 pF gate filter was charged by 5 uA (1 uA in slow mode), so M8's gate settled within 1 mV 4.23 us after ``fast`` rose at fs_hot, and ``startup`` read 4.8 us at ss_cold and ``mode`` 5.88 us at fs_hot.
+     - medium
+     - While ``ready`` is low a second diode at M9's current density, fed with four times M9's current, is joined to the gate through an lvt transmission gate, and released when ``ready`` rises. A regular PMOS switch there was off at ss_cold, where the gate sits 0.76 V above ground.
+     - ``startup`` and ``mode`` at every corner, with the project rows ``startup_margin`` and ``mode_margin``.
+

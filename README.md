@@ -13,12 +13,13 @@ ibahold is a bootstrapped track-and-hold on SKY130 for the shared 10-bit readout
                                      +------|- ota|----------------+
  vcm --[200k]--+-- vcmf ------------------- |+    |<-- ibias -- bias <-- fast <-- ctrl <-- speed
               === 20 pF                     +-----+                               |
- clk --> phases --> p1/p1b (xsample), p1e/p1eb (auto-zero), p2/p2b (xflip)        +--> ready
+                                               ^------------ fast, ready ---------+--> ready
+ clk --> phases --> p1/p1b (xsample), p1e/p1eb (auto-zero), p2/p2b (xflip)
 ```
 
 In track (clk high) the OTA is closed in unity gain through the auto-zero switch, so Cs stores the input less the OTA's offset. At the falling clk edge p1e opens first and releases X, then p1 opens the sampling switch, and p2 flips the bottom plate of Cs onto the output. The held output is the input, with the offset cancelled and a pedestal that does not depend on the signal.
 
-The control logic (`rtl/ibahold_ctrl.sv`) synchronizes `speed`, updates the mode at the start of a track phase and holds `ready` low for 32 samples after reset or a mode change. While `ready` is low, the resistor of the vcm filter is bypassed, so vcmf has settled when the first sample is released. Its gate-level netlist from the flow's synthesis step, which OpenROAD writes with `write_cdl` in the pin order of the kit's cell netlists, runs as sky130_fd_sc_hd transistors in the testbenches in which it acts (`mode`, `startup`, `supply_fast`, `supply_slow`). The others run the analog core `ibahold_core` (`spice/ibahold_core.spice`) with `fast` and `ready` driven as the logic drives them (see the design notes, analog core for the testbenches in which the logic does not act).
+The control logic (`rtl/ibahold_ctrl.sv`) synchronizes `speed`, updates the mode at the start of a track phase and holds `ready` low for 32 samples after reset or a mode change. While `ready` is low, the resistor of the vcm filter is bypassed, so vcmf has settled when the first sample is released, and a second diode at the same current density charges the filtered gate of the OTA's output current source, so its current has settled too. The logic's gate-level netlist from the flow's synthesis step, which OpenROAD writes with `write_cdl` in the pin order of the kit's cell netlists, runs as sky130_fd_sc_hd transistors in the testbenches in which it acts (`mode`, `startup`, `supply_fast`, `supply_slow`). The others run the analog core `ibahold_core` (`spice/ibahold_core.spice`) with `fast` and `ready` driven as the logic drives them (see the design notes, analog core for the testbenches in which the logic does not act).
 
 ## Quick start
 
@@ -113,15 +114,15 @@ After raising `speed`, keep the 1 MS/s clock for three more samples before you c
 
 ## Sizing
 
-`make size` runs the sizing tool (`python3 -m sizing`) over the five corners of the specification and the project's fs_hot corner, in both modes. Each testbench of an evaluation is a job of its own, eight at a time with one ngspice thread each. For every corner and mode it runs the loop testbenches, the settling and track-memory transients, the noise estimate at 105 C and, once a corner, an on-resistance check of the boosted switch, all from the same testbench bodies as sign-off. The drawn OTA and switch get the capacitors of their extracted layout (`sizing/wires`, written by `make wire-loads`), without which the tool's settling figures read several times better than sign-off's. Each figure is turned into a normalized error (for example `1 - A/Amin` or `P/Pmax - 1`, and the track margin as a window of 55 to 70 degrees), and Nelder-Mead minimizes the largest error, stopping after at most 300 evaluations. Every evaluation prints the binding error and where it is, and the end of the log gives every error at every corner and mode. The mirror's device type is a fixed input (`--mirror`); the auto-zero switch width, the output capacitor, the width of M8's bias diode and the mirror's length are variables among the others. `make size` lets only the OTA's gain budget keep its miss, so noise is a target that the search must reach, and no corner of the specification that binds at the start may pass its worst error there. The method follows Pérez-Acosta, Rayas-Sánchez and Martínez-Guerrero, "Optimal design of a classical CMOS OTA-Miller using numerical methods and SPICE simulations" (Sections 4.2 and 4.3).
+`make size` runs the sizing tool (`python3 -m sizing`) over the five corners of the specification and the project's fs_hot and ff_rc_high corners, in both modes. Each testbench of an evaluation is a job of its own, eight at a time with one ngspice thread each. For every corner and mode it runs the loop testbenches, the settling and track-memory transients, the noise estimate at 105 C and, once a corner, an on-resistance check of the boosted switch, all from the same testbench bodies as sign-off. In fast mode it also runs the settling testbench with M8's current at +5 and -5 percent (its diode's width divided by 1.05 and 0.95) and judges the worst of the three, and it reads M7's smallest current through the rising slew over its quiescent current, which must stay at a fifth or more (M8 then carries at least 1.25 times the tail's current times 1 + C_out/Cc). The drawn OTA and switch get the capacitors of their extracted layout (`sizing/wires`, written by `make wire-loads`), without which the tool's settling figures read several times better than sign-off's. Each figure is turned into a normalized error (for example `1 - A/Amin` or `P/Pmax - 1`, and the track margin as a window of 55 to 70 degrees), and Nelder-Mead minimizes the largest error, stopping after at most 300 evaluations. Every evaluation prints the binding error and where it is, and the end of the log gives every error at every corner and mode. The mirror's device type is a fixed input (`--mirror`); the auto-zero switch width, the output capacitor, the width of M8's bias diode, the mirror's length, the slow-mode degeneration and the slow-mode part of Cc are variables among the others. `make size` lets only the OTA's gain budget keep its miss, so noise is a target that the search must reach, and no corner of the specification that binds at the start may pass its worst error there. The method follows Pérez-Acosta, Rayas-Sánchez and Martínez-Guerrero, "Optimal design of a classical CMOS OTA-Miller using numerical methods and SPICE simulations" (Sections 4.2 and 4.3).
 
-`make size EVALUATIONS=100` ran it once from the hand design of the noise redesign (`sizing/size.log`, 3914 s, about 39 s an evaluation). Noise stayed above its target at every point. The best point lowered the worst noise figure by 2.1 uV (129.6 against 131.7 uV at ff_hot in slow mode, in the tool's testbenches) but read 0.106 mV of memory at fs_hot against the 0.1 mV target, so its sizes were set back by hand to the start point. The track margin stays above its window in slow mode, which `signoff/pending` lists. The design notes ("Sizing with noise as a target") give the run. One evaluation of the committed sizes is logged in `sizing/corners.log` (`make corners-log`).
+`make size EVALUATIONS=100` ran it once from the hand design of the noise redesign, at six corners and before the slew error and M8's variants existed (`sizing/size.log`, 3914 s, about 39 s an evaluation). The sizes of the slew redesign that followed (the tail, M7, M8, Cc, the slow-mode degeneration and switched Cc, the fast charge of M8's gate) were set by hand from the runs in the design notes ("Output stage slew, settling under mismatch and slow-mode noise"), and the seven-corner search has not been run on them: an evaluation now takes about 3 minutes on 8 cores. `signoff/pending` says so. One evaluation of the committed sizes is logged in `sizing/corners.log` (`make corners-log`).
 
 ## Behavioural model
 
 `model/` predicts the held value from finite gain, slewing and settling, the boosted switch's on-resistance against the input, the auto-zero switch's charge and the leakage at X. Every parameter is taken from a testbench of one block at the same corner, with the other blocks as lumped elements from their own testbenches (the OTA's track loop as an R, L and C network, the phases played back as ideal sources, the hold loop's capacitors as ideal ones). The datasheet lists which block gives each parameter. The command testbenches `model_fast` and `model_slow` run those testbenches, predict the held values at nine levels and, in fast mode, after six consecutive full-scale steps, simulate the whole circuit at the same corner with the same input and print the largest difference (`agree_mv`). They also print the output noise estimate (`noise_uv`) and, in fast mode, the SFDR of a long model record near Nyquist (`sfdr_dbc`). `make linearity` uses the model for records too long for CI and writes `doc/linearity.rst`.
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis: `measure/noise.py` integrates the `.noise` output of the hold loop (vout with its 1 pF load) and of the track loop (vb less (1 + Cp/Cs) times X), and weights the OTA's and the bias's stored low-frequency noise for correlated double sampling. It stands above the specification's 120 uV, unmet, in `signoff/pending`.
+The noise figure is an estimate, because ngspice has no periodic noise analysis: `measure/noise.py` integrates the `.noise` output of the hold loop (vout with its 1 pF load) and of the track loop (vb less (1 + Cp/Cs) times X), and weights the OTA's and the bias's stored low-frequency noise for correlated double sampling. In slow mode it meets the specification's 120 uV. In fast mode it stands above it at tt and ff_hot, unmet, in `signoff/pending`, which gives the least supply current that would meet it.
 
 ## Crossings
 
