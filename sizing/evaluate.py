@@ -10,8 +10,8 @@ import numpy as np
 from measure import MeasureError, noise
 from measure.held import track_memory
 from measure.loop import loop_gain, loop_margin, phase_margin
-from measure.post import settle_error, supply_current
-from measure.waveform import crossings, value_at
+from measure.post import judged_holds, settle_error, supply_current
+from measure.waveform import value_at
 from measure.wrdata import column, read_wrdata
 from sizing import corners as corner_table
 from sizing import design, errors, spice, wires
@@ -104,7 +104,7 @@ def slew_record():
     saves = " ".join(device_current(name) for name in DEVICES)
     lets = "".join(f"let {name} = {device_current(name)}\n" for name in DEVICES)
     return (f".save {saves}\n.control\n{lets}set wr_singlescale\nset wr_vecnames\n"
-            f"wrdata slew.dat {' '.join(DEVICES)} vout clk vdd\n.endc\n")
+            f"wrdata slew.dat {' '.join(DEVICES)} vout clk vdd ready\n.endc\n")
 
 
 def slew_figures(path, late_ns, holds=2):
@@ -114,18 +114,13 @@ def slew_figures(path, late_ns, holds=2):
     QUIET_NS before the clock's fall, and its smallest current is sought up to late_ns into it.
     """
     _, columns = read_wrdata(path)
-    time = column(columns, "time", path)
-    clock = column(columns, "clk", path)
+    time, _, edges = judged_holds(columns, path, holds)
     output = column(columns, "vout", path)
-    threshold = 0.5 * float(np.max(column(columns, "vdd", path)))
-    edges = crossings(time, clock, threshold, falling=True)
-    if len(edges) < holds:
-        raise MeasureError(f"{path}: {len(edges)} holds, expected at least {holds}")
     late = late_ns * 1e-9
     if time[-1] < edges[-1] + late:
         raise MeasureError(f"{path}: the record ends before the last hold is judged")
-    settled = [value_at(time, output, edge + late) for edge in edges[-holds:]]
-    edge = edges[-holds:][int(np.argmax(settled))]
+    settled = [value_at(time, output, edge + late) for edge in edges]
+    edge = edges[int(np.argmax(settled))]
     if max(settled) - min(settled) < 0.1:
         raise MeasureError(f"{path}: no rising step among the judged holds")
 

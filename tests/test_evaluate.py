@@ -205,7 +205,7 @@ def test_the_fast_settling_deck_records_the_output_stage_after_the_body():
                                evaluate.slew_record())
     body = text.index(f".include {evaluate.SETTLE_BODY}\n")
     save = text.index(".save @m.xdut.xota.xm7.msky130_fd_pr__nfet_01v8[id] ")
-    assert body < save < text.index("wrdata slew.dat i7 i8 i5 vout clk vdd\n") < text.index("sizing_run_complete")
+    assert body < save < text.index("wrdata slew.dat i7 i8 i5 vout clk vdd ready\n") < text.index("sizing_run_complete")
     assert "@m.xdut.xota.xm8.msky130_fd_pr__pfet_01v8_lvt[id]" in text
     assert "@m.xdut.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[id]" in text
 

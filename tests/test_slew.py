@@ -5,7 +5,7 @@ from measure import MeasureError
 from sizing import errors, evaluate
 
 LATE_NS = 150
-NAMES = ["time", "i7", "i8", "i5", "vout", "clk", "vdd"]
+NAMES = ["time", "i7", "i8", "i5", "vout", "clk", "vdd", "ready"]
 
 
 def record(path, rising_first=True):
@@ -26,7 +26,7 @@ def record(path, rising_first=True):
     current[(ns > rising_edge + 5) & (ns < rising_edge + 25)] = 60e-6
     current[(ns > falling_edge + 5) & (ns < falling_edge + 25)] = 15e-6
     columns = [time, current, np.full_like(time, 320e-6), np.full_like(time, 180e-6), output, clock,
-               np.full_like(time, 1.8)]
+               np.full_like(time, 1.8), np.full_like(time, 1.8)]
     rows = "\n".join(" ".join(f"{value:.10e}" for value in row) for row in zip(*columns))
     path.write_text(" ".join(NAMES) + "\n" + rows + "\n")
     return path
