@@ -45,10 +45,9 @@ TARGETS = {
     "slew_ratio": 0.2,
 }
 
+# M7's drain current and the quiescent currents of M8 and the tail, from the fast-mode settling run
 # During the rising slew M8 carries the tail's current through Cc and charges the output node, and
 # M7 takes what is left, so M8 at 1.25 times I_tail (1 + C_out/Cc) leaves M7 a fifth of its current.
-
-# M7's drain current and the quiescent currents of M8 and the tail, from the fast-mode settling run
 OTA = "xdut.xota"
 DEVICES = {"i7": ("xm7", "nfet_01v8"), "i8": ("xm8", "pfet_01v8_lvt"), "i5": ("xm5", "pfet_01v8_lvt")}
 QUIET_NS = 2
