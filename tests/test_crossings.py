@@ -289,6 +289,7 @@ def test_main_reports_progress_and_keeps_every_case(tmp_path, monkeypatch, capsy
     assert sum(line.startswith("[") for line in out.splitlines()) == 28
     text = table.read_text()
     assert "python3 tools/crossings.py --benches droop" in text
+    assert "then, on the ss process, with both at their high and at their low end" in text
     droop_rows = len(crossings.rows_of(crossings.read_config(crossings.CONFIG), "droop"))
     assert droop_rows == 2
     assert text.count("stand-in crash") == 4 * droop_rows

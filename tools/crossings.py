@@ -332,13 +332,21 @@ def render(outcomes, head, changed, command_line):
                " with those changes.") if folders else ""
 
     benches = list(dict.fromkeys(outcome.case.bench for outcome in outcomes))
+    passive = [process for process in PROCESSES if any(outcome.case.process == process and outcome.case.passives != "typ"
+                                                      for outcome in outcomes)]
+    if passive == list(PROCESSES):
+        where = "every process"
+    elif passive:
+        where = f"the {' and '.join(passive)} process{'es' if len(passive) > 1 else ''}"
+    else:
+        where = "no process"
     text = ["Crossings", "=========", "",
             "The five corners of the specification pair the slow process with the low supply and the fast process with the high"
             f" supply. This page holds one run of the track-and-hold's shortest testbenches ({', '.join(benches)}) at"
             " the crossings of the supply, temperature and process ranges that those corners leave out. Every"
             " transistor corner of the PDK (tt, ss, ff, sf and fs) is run at both supply ends (1.62 and 1.98 V) and"
-            " both temperature ends (-40 and 105 C), first with typical resistors and capacitors and then with both"
-            " at their high and at their low end.",
+            " both temperature ends (-40 and 105 C), first with typical resistors and capacitors and then, on"
+            f" {where}, with both at their high and at their low end.",
             "",
             "Each case is one ``signoff sim`` run with one ngspice thread on the netlists that the configuration names (the extraction of each drawn block), in a folder of its own"
             " under ``build/crossings/runs``. The cases run on a copy of the project, so edits made during the run"
