@@ -575,3 +575,8 @@ Attempts. Each is a ``signoff sim`` run on a copy of the work tree, on the schem
    * - 21
      - 18 with 3.75 kohm of degeneration, and with 5.6 kohm and no switched Cc (extracted)
      - ``settle_slow`` 0.396 and 0.290 mV at fs_hot, ``noise_slow`` 115.8 and 121.8 uV at ff_hot. The first is the design.
+
+Crossings on the slew redesign
+------------------------------
+
+The crossing run on commit defc07a (``python3 tools/crossings.py --jobs 8 --commit defc07a --benches settle_fast,settle_slow,droop,loop_fast,loop_slow --passives-on ff,fs``, the crossing table) met every row in 180 of 180 cases. ``settle_fast`` read at most 0.068 mV (fs, resistors and capacitors low, 1.62 V, 105 C), ``settle_slow`` at most 0.396 mV at fs_hot's own crossing, ``droop`` at most 0.063 mV at ff_rc_high's, and the track margins at least 62.2 degrees in fast mode and 63.1 degrees in slow mode. The two misses of the run on e1104fa at the ff crossing (``settle_fast`` 0.949 mV, ``droop`` 0.986 mV) read 0.047 and 0.063 mV. Two earlier starts were stopped: one with all six testbenches after 8 of 360 cases, because a function case took about 9 core-minutes at these crossings and the whole set would have taken about 150 minutes on 8 cores, and one with the settling and droop testbenches alone after 24 of 108 cases, to add the loop testbenches. The function testbench and the tt, ss and sf processes with resistors and capacitors at their ends were not run on these sizes.

@@ -126,4 +126,4 @@ The noise figure is an estimate, because ngspice has no periodic noise analysis:
 
 ## Crossings
 
-`make crossings` runs the shortest testbenches at every process corner of the PDK, at both supply and both temperature ends and with the resistors and capacitors at their ends, outside CI, and writes `doc/crossings.rst`. Its last run, on commit e1104fa with the sizes of the noise redesign, met every row in 357 of 360 cases. The three misses, `settle_fast` at the ff process and `droop` at the tt and ff processes, all at 1.62 V and 105 C with resistors and capacitors high, are listed in `signoff/pending`. The fs crossing with resistors and capacitors high at 1.62 V and 105 C, which missed `settle_fast` before the six-corner search, is the sign-off corner `fs_hot`.
+`make crossings` runs the shortest testbenches at every process corner of the PDK, at both supply and both temperature ends and with the resistors and capacitors at their ends, outside CI, and writes `doc/crossings.rst`. Its last run, on commit defc07a with the sizes of the slew redesign, ran the settling, droop and loop testbenches with the resistors and capacitors at their ends on the ff and fs processes only, and met every row in 180 of 180 cases: `settle_fast` at most 0.068 mV, `settle_slow` at most 0.396 mV (fs, both high, 1.62 V, 105 C, the sign-off corner fs_hot), `droop` at most 0.063 mV and the track margins at least 62.2 degrees. The function testbench and the tt, ss and sf processes with the resistors and capacitors at their ends were not run on these sizes (about 9 core-minutes a function case), which `signoff/pending` lists. The ff crossing with resistors and capacitors high at 1.62 V and 105 C, which missed `settle_fast` and `droop` on the sizes of the noise redesign, is the sign-off corner `ff_rc_high`.
