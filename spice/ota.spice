@@ -24,10 +24,10 @@ xmd4 s4 fast vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=2.9 
 
 * Reference diode and tail
 xm6 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=1 ad=6.96 as=6.96 pd=48.29 ps=48.29   $ 20 uA, low vdsat for the tail
-xm5 tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=383.2 l=2 nf=8 ad=55.564 as=55.564 pd=385.52 ps=385.52   $ 8 times xm6, about 160 uA; 150 uA doubled settle_fast at fs_hot, and more would leave M8 short of the rising slew
+xm5 tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=383.2 l=2 nf=8 ad=55.564 as=55.564 pd=385.52 ps=385.52   $ 8 times xm6, about 160 uA; 150 uA tripled settle_fast at fs_hot, and more would leave M8 short of the rising slew
 
 * Bias gate capacitor
-* It filters the reference's noise, which M5 multiplies by nine. Since M8 has a gate of its own,
+* It filters the reference's noise, which M5 multiplies by eight. Since M8 has a gate of its own,
 * the output's step no longer reaches this gate through M8's drain.
 xcap vdd ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=360 l=8 nf=8   $ about 20 pF, inverted at every corner, as vsg is a threshold plus the tail's overdrive
 
