@@ -183,7 +183,7 @@ The first cut on transistors was reviewed with the project's testbenches run on 
      - ``settle_fast`` at fs_hot passed by a cancellation. It read 0.093 mV at nominal but 0.134 to 0.600 mV over six mismatch samples, and 0.652 and 0.747 mV with M8's current moved by -5 and +5 percent. The 80 ns point fell where an overshoot after a 50 ns slew met an undershoot.
      - high
      - The output stage got its slew margin (case 30), and with it the rise at fs_hot no longer overshoots. It then settled with the hold loop's own time constant, 8.6 ns at a crossover of 13.6 MHz, and read 1.3 mV, so Cc went from 7.2 to 6.0 pF in fast mode with the tail at 160 uA. The sizing tool judges settling with M8's current at +5 and -5 percent in fast mode at every corner.
-     - The project row ``settle_fast_mismatch`` (ten samples each at fs_hot and ff_rc_high, every sample within 0.5 mV); ``settle_fast`` at the seven corners; the sizing tool's settling target.
+     - The project row ``settle_fast_mismatch`` (ten samples each at fs_hot and ff_rc_high, every sample within 0.5 mV), unmet by one sample (0.508 mV at fs_hot) and pending; ``settle_fast`` and ``settle_fast_margin`` at the seven corners; the sizing tool's settling target.
    * - 30
      - At the ff process with resistors and capacitors high, 1.62 V and 105 C, M8 carried 1.97 times the tail where the rising slew needs about 2. M7 fell from 275 to 32 uA during the rise, and its gate's recovery left 0.95 mV at 80 ns (``settle_fast``) and 0.986 mV of ``droop``.
      - high
