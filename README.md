@@ -45,41 +45,43 @@ The first line installs the Python packages and runs the whole circuit at the ty
 
 ## Results
 
-The figures below come from the `signoff run signoff/ibahold.toml` inside one `.ci/run` on a clean clone of commit b1cdb23, which passed in 1153 s on 8 cores (SIGNOFF OPEN: every miss is a pending row). The OTA and the boosted switch are simulated from their extracted layouts (the switch in both of its places), the phase generator, the sampling network and the bias from their schematics, and the control logic as transistors of its synthesized netlist in the `mode`, `startup` and supply testbenches. The worst of the six corners is given (the five of the specification and fs_hot, the fs process with resistors and capacitors high at 1.62 V and 105 C). `doc/datasheet.rst` gives every row at every corner from the same run.
+The figures below come from the `signoff run signoff/ibahold.toml` inside one `.ci/run` on a clean clone of commit 53f7070 (SIGNOFF OPEN: every miss is a pending row). The OTA and the boosted switch are simulated from their extracted layouts (the switch in both of its places), the phase generator, the sampling network and the bias from their schematics, and the control logic as transistors of its synthesized netlist in the `mode`, `startup` and supply testbenches. The worst of the seven corners is given: the five of the specification, fs_hot (the fs process with resistors and capacitors high at 1.62 V and 105 C) and ff_rc_high (the ff process at the same ends). `doc/datasheet.rst` gives every row at every corner from the same run.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_tt, held-value error | at most 12 mV | 4.44 mV | tt | met |
-| function, held-value error | at most 12 mV | 5.85 mV | ff_cold | met |
-| memory, one level from 0.4 V and from 1.2 V | at most 0.1 mV | 0.087 mV | fs_hot | met |
-| settle_fast, 80 ns into hold | at most 0.5 mV | 0.180 mV | ss_hot | met |
-| settle_fast_fs_hot, both supply ends | at most 0.5 mV | 0.116 mV | fs_hot, 1.98 V | met |
-| settle_slow, 400 ns into hold | at most 0.5 mV | 0.029 mV | fs_hot | met |
-| pm_hold_fast | at least 55 deg | 72.0 deg | ff_hot | met |
-| pm_hold_slow | at least 55 deg | 75.8 deg | ff_hot | met |
-| pm_track_fast | at least 45 deg | 64.8 deg | ff_hot | met |
-| pm_track_slow | at least 45 deg | 71.2 deg | ff_hot | met |
+| function_tt, held-value error | at most 12 mV | 4.43 mV | tt | met |
+| function, held-value error | at most 12 mV | 5.84 mV | ff_cold | met |
+| memory, one level from 0.4 V and from 1.2 V | at most 0.1 mV | 0.063 mV | fs_hot | met |
+| settle_fast, 80 ns into hold | at most 0.5 mV | 0.060 mV | fs_hot | met |
+| settle_fast_fs_hot, both supply ends | at most 0.5 mV | 0.060 mV | fs_hot, 1.62 V | met |
+| settle_fast_margin | at most 0.35 mV | 0.060 mV | fs_hot | met |
+| settle_fast_mismatch, ten samples at fs_hot and at ff_rc_high | at most 0.5 mV at every sample | 0.508 mV (19 of 20 samples met, 0.383 mV the worst at ff_rc_high) | fs_hot, sample 3 | unmet, pending |
+| settle_slow, 400 ns into hold | at most 0.5 mV | 0.396 mV | fs_hot | met |
+| pm_hold_fast | at least 55 deg | 71.0 deg | ff_hot | met |
+| pm_hold_slow | at least 55 deg | 69.1 deg | fs_hot | met |
+| pm_track_fast | at least 45 deg | 63.7 deg | ff_hot | met |
+| pm_track_slow | at least 45 deg | 64.4 deg | fs_hot | met |
 | phase_nonoverlap, phase_nonoverlap_max, phase_p1e_lead | at least 0.5 ns, at most 3 ns, at least 0.3 ns | 0.772 ns, 1.78 ns, 0.521 ns | ff_cold, ss_hot, ff_cold | met |
-| startup | at most 5 us | 4.8 us | ss_cold | met |
-| vcmf_ready, vcmf against vcm at the first released sample | at most 1 mV | 0.009 mV | ff_cold | met |
-| mode | at most 6.4 us | 5.88 us | fs_hot | met |
+| startup, startup_margin | at most 5 us, at most 4 us | 2.40 us | ss_cold | met |
+| vcmf_ready, vcmf against vcm at the first released sample | at most 1 mV | 0.014 mV | ff_rc_high | met |
+| mode, mode_margin | at most 6.4 us, at most 5.1 us | 3.68 us | ff_rc_high | met |
 | mode_ready | 0 | 0 | every corner | met |
-| offset, mean and 3 sigma of 30 samples | within 12 mV | 4.15 to 4.20 mV | tt | met |
-| droop, 500 ns | at most 0.25 mV | 0.009 mV | ff_hot | met |
-| supply_fast | at most 0.7 mA | 0.616 mA | tt | met |
-| supply_slow | at most 0.16 mA | 0.144 mA | tt | met |
-| model_fast, agreement with the transistors (nine levels and six full-scale steps) | at most 0.25 mV | 0.097 mV | ff_cold | met |
-| model_slow, agreement with the transistors | at most 0.25 mV | 0.077 mV | ff_cold | met |
-| sfdr (stretch), model | at least 66 dBc | 77.9 dBc | ss_hot | met |
+| offset, mean and 3 sigma of 30 samples | within 12 mV | 4.14 to 4.20 mV | tt | met |
+| droop, 500 ns | at most 0.25 mV | 0.020 mV | ff_hot | met |
+| droop_ff_rc_high, 500 ns | at most 0.25 mV | 0.063 mV | ff_rc_high | met |
+| supply_fast | at most 0.7 mA | 0.688 mA | tt | met |
+| supply_slow | at most 0.16 mA | 0.159 mA | tt | met |
+| model_fast, agreement with the transistors (nine levels and six full-scale steps) | at most 0.25 mV | 0.084 mV | ff_cold | met |
+| model_slow, agreement with the transistors | at most 0.25 mV | 0.065 mV | ff_hot | met |
+| sfdr (stretch), model | at least 66 dBc | 82.3 dBc | ss_hot | met |
 | ctrl_bench, ctrl_reset | 0 | 0 and 0 | logic simulation | met |
 | ctrl_setup_slack, ctrl_hold_slack, ctrl_route | at least 0 ns, 0 | 9.377 ns, 0.202 ns, 0 | the flow's slow and fast corners | met |
-| noise_estimate_fast, 105 C | at most 120 uV | 126.0 uV (117.5 at tt, 110.1 at ss_hot) | ff_hot | unmet, pending |
-| noise_estimate_slow, 105 C | at most 120 uV | 129.1 uV (120.3 at tt, 112.6 at ss_hot) | ff_hot | unmet, pending |
-| noise_fast, noise_slow (model), 105 C | at most 120 uV | 126.0 uV, 129.1 uV | ff_hot | unmet, pending |
+| noise_estimate_slow, noise_slow (model), 105 C | at most 120 uV | 115.8 uV (108.1 at tt, 101.5 at ss_hot) | ff_hot | met |
+| noise_estimate_fast, noise_fast (model), 105 C | at most 120 uV | 131.7 uV (122.8 at tt, 114.9 at ss_hot) | ff_hot | unmet, pending |
 
-`signoff run signoff/ota.toml` and `signoff run signoff/bootswitch.toml` passed DRC and LVS on the drawn blocks in the same CI run (SIGNOFF PASS), each with one row of its own. The planted faults were all caught in the same run: `fault_circuit` (bias mode input tied low, fails `settle_fast`), `fault_layout` (a mis-wired device in the layout script, fails LVS of the switch), `fault_circuit_model` (the OTA's inputs swapped in the analog core, fails `model_fast`), `fault_circuit_phase` (the auto-zero switch on p1 instead of p1e in the analog core, which no block testbench of the model sees, fails `model_fast`) and `fault_logic` (`ready` without its pending-change term, fails `ctrl_bench`). `signoff/pending` lists every open row with its reason.
+The supply rows are met with little room: the design aims at 0.68 and 0.152 mA and reads 0.688 and 0.159 mA, because M8 carries what settling under mismatch needs (design notes, output stage slew, settling under mismatch and slow-mode noise). `signoff/pending` says so.
 
-CI took 1153 s of wall time and 7385 s of user CPU time on 8 cores in that run, within the 45 minutes that CI aims at, and `.ci/run` prints both at its end. `make bench-time` prints the seconds a corner of each testbench from the run folders of the last `signoff run`. In that run `mode` took 264 to 297 s a corner, `function` 163 to 182 s, `model_slow` 97 to 104 s, `model_fast` 74 to 80 s and `startup` 79 to 130 s. The run on commit 8a89807 took 1348 s and 8413 s of user CPU time, with `mode` at 292 to 368 s a corner and `model_slow` at 145 to 176 s. The model's testbenches of one block each take less time than the earlier ones, which ran most of the circuit. The run on commit 5913964, before the OTA's noise redesign, took 1095 s and 6649 s of user CPU time. The testbenches in which the logic acts solve with KLU and run their reset count at 20 MS/s (see the design notes, run time of the testbenches in which the logic acts). Before these changes one commit's CI took 2533 s on one 8-core machine and 6086 s on another, so allow for a machine that is 2.4 times slower.
+CI_PARAGRAPHS
 
 ## Pins
 
