@@ -82,7 +82,7 @@ Start-up and mode changes
 
 After reset the IP is in slow mode. If ``speed`` is high, the mode register changes at the third rising edge, and ``ready`` rises 32 samples later. The OTA bias settles well within that count. The rows startup, vcmf_ready, mode and mode_ready below check this sequence.
 
-While ``ready`` is low, a switch shorts the 200 kohm resistor of the vcm filter. The filter capacitor then follows ``vcm`` through your source alone, so it has charged by the time the first sample is released even if ``vcm`` comes up with the supply. When ``ready`` rises the filter is restored, and the held value may move by about 0.1 mV.
+While ``ready`` is low, a switch shorts the 200 kohm resistor of the vcm filter. The filter capacitor then follows ``vcm`` through your source alone, so it has charged by the time the first sample is released even if ``vcm`` comes up with the supply. In the same time a second diode joins the filtered gate of the OTA's output current source, so that gate settles five times faster after a mode change, and it is released without a step when ``ready`` rises. When ``ready`` rises the filter is restored, and the held value may move by about 0.1 mV.
 
 Operating conditions
 --------------------
@@ -125,8 +125,13 @@ Operating conditions
      - 1.62
      - 105
      - high
+   * - ff_rc_high
+     - fast
+     - 1.62
+     - 105
+     - high
 
-Every testbench drives ``vin`` through 200 ohm and 1 pF, ``vcm`` through 1 kohm, ``clk`` through 100 ohm with 0.5 ns edges, ``speed`` and ``rst_n`` through 1 kohm, and ``vdd`` through 1 ohm, and loads ``vout`` with 1 pF. The corner fs_hot is the fs process with resistors and capacitors high at 1.62 V and 105 C, the crossing where the input pair had the least headroom.
+Every testbench drives ``vin`` through 200 ohm and 1 pF, ``vcm`` through 1 kohm, ``clk`` through 100 ohm with 0.5 ns edges, ``speed`` and ``rst_n`` through 1 kohm, and ``vdd`` through 1 ohm, and loads ``vout`` with 1 pF. The corner fs_hot is the fs process with resistors and capacitors high at 1.62 V and 105 C, the crossing where the input pair had the least headroom. The corner ff_rc_high is the ff process at the same ends, where both bias cores lose current through the high poly resistors and the output stage has the least current to spare for the rising slew.
 
 Characteristics
 ---------------
@@ -145,12 +150,14 @@ The table gives the figure of each row at each corner, and the testbench that ma
      - ff_cold
      - ff_hot
      - fs_hot
+     - ff_rc_high
      - Testbench
      - Source
    * - function_tt
      - <= 12
      - mV
-     - 4.44
+     - 4.431
+     -
      -
      -
      -
@@ -161,95 +168,104 @@ The table gives the figure of each row at each corner, and the testbench that ma
    * - function
      - <= 12
      - mV
-     - 4.44
-     - 3.043
-     - 3.17
-     - 5.854
-     - 5.832
-     - 3.042
+     - 4.431
+     - 3.03
+     - 3.173
+     - 5.842
+     - 5.813
+     - 2.997
+     - 3.176
      - function
      - extracted bootswitch and ota, other blocks schematic
    * - settle_fast
      - <= 0.5
      - mV
-     - 0.03263
-     - 0.03611
-     - 0.1802
-     - 0.03128
-     - 0.03036
-     - 0.09307
+     - 0.04304
+     - 0.04046
+     - 0.03537
+     - 0.04056
+     - 0.04725
+     - 0.06004
+     - 0.04727
      - settle_fast
      - extracted bootswitch and ota, other blocks schematic
    * - settle_slow
      - <= 0.5
      - mV
-     - 0.02513
-     - 0.0146
-     - 0.01621
-     - 0.02491
-     - 0.02739
-     - 0.02908
+     - 0.02316
+     - 0.01248
+     - 0.01261
+     - 0.02467
+     - 0.02837
+     - 0.396
+     - 0.0781
      - settle_slow
      - extracted bootswitch and ota, other blocks schematic
    * - pm_hold_fast
      - >= 55
      - deg
-     - 75.29
-     - 79.82
-     - 75.21
-     - 74.93
-     - 72.01
-     - 75.86
+     - 74.13
+     - 76.57
+     - 73.48
+     - 73.83
+     - 70.95
+     - 73.63
+     - 73.78
      - loop_fast
      - extracted bootswitch and ota, other blocks schematic
    * - pm_hold_slow
      - >= 55
      - deg
-     - 78.93
-     - 80.38
-     - 75.82
-     - 81
-     - 75.81
-     - 75.92
+     - 73.07
+     - 74.44
+     - 72
+     - 73.26
+     - 70.47
+     - 69.1
+     - 71.16
      - loop_slow
      - extracted bootswitch and ota, other blocks schematic
    * - pm_track_fast
      - >= 45
      - deg
-     - 68.7
-     - 72.2
-     - 67.51
-     - 68.75
-     - 64.8
-     - 68.92
+     - 67.49
+     - 68.48
+     - 65.52
+     - 67.65
+     - 63.73
+     - 66.31
+     - 67.09
      - loop_fast
      - extracted bootswitch and ota, other blocks schematic
    * - pm_track_slow
      - >= 45
      - deg
-     - 75.17
-     - 76.86
-     - 71.43
-     - 77.58
-     - 71.22
-     - 71.7
+     - 69
+     - 70.65
+     - 67.61
+     - 69.21
+     - 65.51
+     - 64.42
+     - 66.94
      - loop_slow
      - extracted bootswitch and ota, other blocks schematic
    * - startup
      - <= 5
      - us
-     - 3.6
-     - 4.8
-     - 4.2
-     - 3.2
-     - 3.2
-     - 3.8
+     - 1.4
+     - 2.4
+     - 1.6
+     - 1.4
+     - 1.6
+     - 1.6
+     - 1.6
      - startup
      - extracted bootswitch and ota, other blocks schematic
    * - offset
      - >= -12 and <= 12
      - mV
-     - 4.147 to 4.199
+     - 4.139 to 4.198
+     -
      -
      -
      -
@@ -264,14 +280,16 @@ The table gives the figure of each row at each corner, and the testbench that ma
      -
      -
      -
-     - 0.008653
+     - 0.02031
+     -
      -
      - droop
      - extracted bootswitch and ota, other blocks schematic
    * - supply_fast
      - <= 0.7
      - mA
-     - 0.6164
+     - 0.6878
+     -
      -
      -
      -
@@ -282,7 +300,8 @@ The table gives the figure of each row at each corner, and the testbench that ma
    * - supply_slow
      - <= 0.16
      - mA
-     - 0.1438
+     - 0.1591
+     -
      -
      -
      -
@@ -293,62 +312,68 @@ The table gives the figure of each row at each corner, and the testbench that ma
    * - noise_fast
      - <= 120
      - uV
-     - 117.5
+     - 122.8
      -
-     - 110.1
+     - 114.9
      -
-     - 126
+     - 131.7
+     -
      -
      - model_fast
      - behavioural model, parameters from block simulations of extracted bootswitch and ota, other blocks schematic
    * - noise_slow
      - <= 120
      - uV
-     - 120.3
+     - 108.1
      -
-     - 112.6
+     - 101.5
      -
-     - 129.1
+     - 115.8
+     -
      -
      - model_slow
      - behavioural model, parameters from block simulations of extracted bootswitch and ota, other blocks schematic
    * - model_fast
      - <= 0.25
      - mV
-     - 0.06761
-     - 0.0412
-     - 0.05399
-     - 0.09733
-     - 0.07546
-     - 0.07876
+     - 0.05902
+     - 0.04855
+     - 0.03623
+     - 0.08411
+     - 0.06677
+     - 0.05622
+     - 0.03699
      - model_fast
      - behavioural model, parameters from block simulations of extracted bootswitch and ota, other blocks schematic
    * - model_slow
      - <= 0.25
      - mV
-     - 0.04047
-     - 0.03303
-     - 0.01015
-     - 0.07747
-     - 0.009308
-     - 0.06326
+     - 0.01646
+     - 0.0108
+     - 0.02577
+     - 0.0396
+     - 0.065
+     - 0.05138
+     - 0.02862
      - model_slow
      - behavioural model, parameters from block simulations of extracted bootswitch and ota, other blocks schematic
    * - sfdr
      - >= 66
      - dBc
-     - 89.14
-     - 84.38
-     - 77.91
-     - 94.74
-     - 89.62
-     - 79.54
+     - 89.11
+     - 84.45
+     - 82.27
+     - 94.51
+     - 89.43
+     - 82.88
+     - 86.11
      - model_fast
      - behavioural model, parameters from block simulations of extracted bootswitch and ota, other blocks schematic
    * - ctrl_bench
      - <= 0
      -
      - 0
+     -
      -
      -
      -
@@ -365,12 +390,14 @@ The table gives the figure of each row at each corner, and the testbench that ma
      -
      -
      -
+     -
      - ctrl_reset
      - RTL (Icarus)
    * - ctrl_setup_slack
      - >= 0
      - ns
      - 9.377
+     -
      -
      -
      -
@@ -387,6 +414,7 @@ The table gives the figure of each row at each corner, and the testbench that ma
      -
      -
      -
+     -
      - ctrl_flow
      - routed netlist (OpenROAD)
    * - ctrl_route
@@ -398,44 +426,49 @@ The table gives the figure of each row at each corner, and the testbench that ma
      -
      -
      -
+     -
      - ctrl_flow
      - routed netlist (OpenROAD)
    * - memory
      - <= 0.1
      - mV
-     - 0.004728
-     - 0.00926
-     - 0.01755
-     - 0.006373
-     - 0.005562
-     - 0.08733
+     - 0.00366
+     - 0.003878
+     - 0.02144
+     - 0.005517
+     - 0.01063
+     - 0.06325
+     - 0.04871
      - function
      - extracted bootswitch and ota, other blocks schematic
    * - vcmf_ready
      - <= 1
      - mV
-     - 0.003946
-     - 0.004375
-     - 0.007688
-     - 0.009073
-     - 0.0002372
-     - 0.008767
+     - 0.002994
+     - 0.001252
+     - 0.0071
+     - 0.01001
+     - 0.001313
+     - 0.008346
+     - 0.0143
      - startup
      - extracted bootswitch and ota, other blocks schematic
    * - mode
      - <= 6.4
      - us
      - 3.078
-     - 3.878
-     - 4.278
      - 3.078
      - 3.078
-     - 5.878
+     - 3.078
+     - 3.078
+     - 3.078
+     - 3.678
      - mode
      - extracted bootswitch and ota, other blocks schematic
    * - mode_ready
      - <= 0
      -
+     - 0
      - 0
      - 0
      - 0
@@ -450,52 +483,57 @@ The table gives the figure of each row at each corner, and the testbench that ma
      - 1.113
      - 1.664
      - 1.612
-     - 0.7718
+     - 0.7719
      - 0.8945
      - 1.379
+     - 1.26
      - phases
      - extracted bootswitch and ota, other blocks schematic
    * - phase_nonoverlap_max
      - <= 3
      - ns
      - 1.193
-     - 1.746
+     - 1.747
      - 1.784
-     - 0.7903
+     - 0.7904
      - 0.9785
      - 1.54
+     - 1.401
      - phases
      - extracted bootswitch and ota, other blocks schematic
    * - phase_p1e_lead
      - >= 0.3
      - ns
-     - 0.7831
+     - 0.7832
      - 1.104
      - 1.154
      - 0.5207
      - 0.6496
      - 1.01
+     - 0.9125
      - phases
      - extracted bootswitch and ota, other blocks schematic
    * - noise_estimate_fast
      - <= 120
      - uV
-     - 117.5
+     - 122.8
      -
-     - 110.1
+     - 114.9
      -
-     - 126
+     - 131.7
+     -
      -
      - noise_fast
      - extracted bootswitch and ota, other blocks schematic
    * - noise_estimate_slow
      - <= 120
      - uV
-     - 120.3
+     - 108.1
      -
-     - 112.6
+     - 101.5
      -
-     - 129.1
+     - 115.8
+     -
      -
      - noise_slow
      - extracted bootswitch and ota, other blocks schematic
@@ -507,11 +545,72 @@ The table gives the figure of each row at each corner, and the testbench that ma
      -
      -
      -
-     - 0.09307 to 0.1158
+     - 0.04438 to 0.06004
+     -
      - settle_fast
      - extracted bootswitch and ota, other blocks schematic
+   * - settle_fast_mismatch
+     - <= 0.5
+     - mV
+     -
+     -
+     -
+     -
+     -
+     - 0.05796 to 0.5084
+     - 0.04459 to 0.3834
+     - settle_fast
+     - extracted bootswitch and ota, other blocks schematic
+   * - droop_ff_rc_high
+     - <= 0.25
+     - mV
+     -
+     -
+     -
+     -
+     -
+     -
+     - 0.0627
+     - droop
+     - extracted bootswitch and ota, other blocks schematic
+   * - settle_fast_margin
+     - <= 0.35
+     - mV
+     - 0.04304
+     - 0.04046
+     - 0.03537
+     - 0.04056
+     - 0.04725
+     - 0.06004
+     - 0.04727
+     - settle_fast
+     - extracted bootswitch and ota, other blocks schematic
+   * - startup_margin
+     - <= 4
+     - us
+     - 1.4
+     - 2.4
+     - 1.6
+     - 1.4
+     - 1.6
+     - 1.6
+     - 1.6
+     - startup
+     - extracted bootswitch and ota, other blocks schematic
+   * - mode_margin
+     - <= 5.1
+     - us
+     - 3.078
+     - 3.078
+     - 3.078
+     - 3.078
+     - 3.078
+     - 3.078
+     - 3.678
+     - mode
+     - extracted bootswitch and ota, other blocks schematic
 
-Run: ``signoff run signoff/ibahold.toml`` on commit b1cdb23.
+Run: ``signoff run signoff/ibahold.toml`` on commit 53f7070.
 
 The Source column names what each row was computed from. Transistor rows use the extracted layouts of the OTA and the boosted switch, and the schematics of the other blocks, with junction areas on every device and estimated wire capacitance on the longer nets. The control logic is simulated as transistors of its synthesized netlist in the testbenches in which it acts (``mode``, ``startup``, ``supply_fast`` and ``supply_slow``). The others run the analog core with its ``fast`` and ``ready`` inputs driven as the logic drives them, each through 1 kohm. Rows of the model testbenches come from the behavioural model, whose parameters are taken from simulations of one block each at the same corner (see the behavioural model below). Its rows model_fast and model_slow compare it with the analog core on transistors, in records in which the logic does not act.
 
@@ -559,30 +658,30 @@ Noise
 
 ngspice has no periodic noise analysis, so every noise figure of this circuit is an estimate from ``.noise`` and kT/C. It adds the output noise of the hold loop to the sampled noise of the track loop, with the low-frequency noise that the auto-zero stores weighted for correlated double sampling.
 
-The specification states noise at 105 C. The model testbenches therefore take noise_uv at 105 C at tt, ss_hot and ff_hot (rows noise_fast and noise_slow), and so do the noise testbenches (rows noise_estimate_fast and noise_estimate_slow). At ss_cold and ff_cold the model testbenches print noise_uv at their own temperature, which no row judges. The estimate meets the specification's 120 uV at tt and ss_hot in fast mode and at ss_hot in slow mode, and misses it at ff_hot in both modes and at tt in slow mode; ``signoff/pending`` gives the reasons.
+The specification states noise at 105 C. The model testbenches therefore take noise_uv at 105 C at tt, ss_hot and ff_hot (rows noise_fast and noise_slow), and so do the noise testbenches (rows noise_estimate_fast and noise_estimate_slow). At ss_cold and ff_cold the model testbenches print noise_uv at their own temperature, which no row judges. The estimate meets the specification's 120 uV at every one of these corners in slow mode and at ss_hot in fast mode, and misses it at tt and ff_hot in fast mode. ``signoff/pending`` gives the reason and the least supply current that would meet it.
 
 .. figure:: noise_tt.png
 
-   The ten largest contributions by device, fast mode, tt and 105 C (``spec/noise_fast/tt_temp_105`` of ``signoff run signoff/ibahold.toml`` on commit b1cdb23). The fingers of each device of the extracted OTA and switch are summed under the name of their device in the schematic (``xota.xrz*`` is the nulling resistor's parallel segments together), as the noise testbench prints them.
+   The ten largest contributions by device, fast mode, tt and 105 C (``spec/noise_fast/tt_temp_105`` of ``signoff run signoff/ibahold.toml`` on commit 53f7070). The fingers of each device of the extracted OTA and switch are summed under the name of their device in the schematic (``xota.xrz*`` is the nulling resistor's parallel segments together), as the noise testbench prints them.
 
 Curves
 ------
 
 .. figure:: held_error_tt.png
 
-   Held value less input in both modes at tt, for the holds released with ``ready`` high (``spec/function/tt`` of ``signoff run signoff/ibahold.toml`` on commit b1cdb23).
+   Held value less input in both modes at tt, for the holds released with ``ready`` high (``spec/function/tt`` of ``signoff run signoff/ibahold.toml`` on commit 53f7070).
 
 .. figure:: settle_tt.png
 
-   Output through the two judged holds of a full-scale step at 5 MS/s and tt, and its distance from the value 2 us into the same hold (``spec/settle_fast/tt`` of ``signoff run signoff/ibahold.toml`` on commit b1cdb23).
+   Output through the two judged holds of a full-scale step at 5 MS/s and tt, and its distance from the value 2 us into the same hold (``spec/settle_fast/tt`` of ``signoff run signoff/ibahold.toml`` on commit 53f7070).
 
 .. figure:: loop_gain_tt.png
 
-   Loop gain of the OTA in track and in hold at tt, fast mode (``spec/loop_fast/tt`` of ``signoff run signoff/ibahold.toml`` on commit b1cdb23).
+   Loop gain of the OTA in track and in hold at tt, fast mode (``spec/loop_fast/tt`` of ``signoff run signoff/ibahold.toml`` on commit 53f7070).
 
 .. figure:: spectrum_tt.png
 
-   Spectrum of 4096 samples of a full-scale sine near Nyquist, from the behavioural model with the parameters in ``spec/model_fast/tt`` of ``signoff run signoff/ibahold.toml`` on commit b1cdb23.
+   Spectrum of 4096 samples of a full-scale sine near Nyquist, from the behavioural model with the parameters in ``spec/model_fast/tt`` of ``signoff run signoff/ibahold.toml`` on commit 53f7070.
 
 Layout
 ------
