@@ -58,8 +58,10 @@ Timing
      - ``clk`` high
    * - Sample rate
      - 5 MS/s with ``speed`` high, 1 MS/s with ``speed`` low
+   * - Duty cycle
+     - 50 % (track 100 ns at 5 MS/s, 500 ns at 1 MS/s), with ``vin`` settled by the rising ``clk`` edge that starts the track
    * - Output settled to 0.5 mV
-     - 80 ns after the ``clk`` fall at 5 MS/s, 400 ns at 1 MS/s
+     - 80 ns after the ``clk`` fall at 5 MS/s, 400 ns at 1 MS/s, for nominal devices. Under mismatch it fails for some samples on a rising full-scale step in slow mode at fs_hot and ff_rc_high, and for one of the twenty samples of row settle_fast_mismatch in fast mode at fs_hot
    * - Non-overlap of the sampling and output switches
      - 0.5 to 3 ns
    * - Mode register update
@@ -73,6 +75,8 @@ Timing
    * - ``rst_n`` at power-up
      - Hold low while the supply ramps, and release while ``clk`` is low
 
+The characteristics in this datasheet hold for this duty cycle and input timing, which the testbenches use for every judged sample. A shorter track leaves part of the previous sample in the next.
+
 You must keep the slow clock for three samples after raising ``speed`` because the mode register takes the change only at the third rising edge, and ``ready`` falls only at the second. A hold clocked at 5 MS/s before then would run on the slow-mode bias and could still be released with ``ready`` high. A change to slow mode has no such window, because a fast-mode sample taken at 1 MS/s only has more time to settle.
 
 ``rst_n`` reaches the registers without a synchronizer. Release it in the hold phase, well away from the rising ``clk`` edge, as every testbench does.
@@ -82,7 +86,7 @@ Start-up and mode changes
 
 After reset the IP is in slow mode. If ``speed`` is high, the mode register changes at the third rising edge, and ``ready`` rises 32 samples later. The OTA bias settles well within that count. The rows startup, vcmf_ready, mode and mode_ready below check this sequence.
 
-While ``ready`` is low, a switch shorts the 200 kohm resistor of the vcm filter. The filter capacitor then follows ``vcm`` through your source alone, so it has charged by the time the first sample is released even if ``vcm`` comes up with the supply. In the same time a second diode joins the filtered gate of the OTA's output current source, so that gate settles five times faster after a mode change, and it is released without a step when ``ready`` rises. When ``ready`` rises the filter is restored, and the held value may move by about 0.1 mV.
+While ``ready`` is low, a switch shorts the 200 kohm resistor of the vcm filter. The filter capacitor then follows ``vcm`` through your source alone, so it has charged by the time the first sample is released even if ``vcm`` comes up with the supply. In the same time a second diode joins the filtered gate of the OTA's output current source, so that gate settles five times faster after a mode change. When ``ready`` rises the filter is restored and the second diode is released, and the held value moves. In slow mode at fs_hot the released samples keep moving over the first samples after ``ready`` rises, by several times the step that they take at tt. Each of them still settles within 0.5 mV in its own hold, but they are not yet steady. Rows mode and mode_ready judge the released samples against their steady value after a change to fast mode, and no testbench judges the first slow-mode samples after ``ready`` rises.
 
 Operating conditions
 --------------------

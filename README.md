@@ -45,7 +45,7 @@ The first line installs the Python packages and runs the whole circuit at the ty
 
 ## Results
 
-The figures below come from the `signoff run signoff/ibahold.toml` inside one `.ci/run` on a clean clone of commit 53f7070 (SIGNOFF OPEN: every miss is a pending row). The OTA and the boosted switch are simulated from their extracted layouts (the switch in both of its places), the phase generator, the sampling network and the bias from their schematics, and the control logic as transistors of its synthesized netlist in the `mode`, `startup` and supply testbenches. The worst of the seven corners is given: the five of the specification, fs_hot (the fs process with resistors and capacitors high at 1.62 V and 105 C) and ff_rc_high (the ff process at the same ends). `doc/datasheet.rst` gives every row at every corner from the same run.
+The figures below come from the `signoff run signoff/ibahold.toml` inside one `.ci/run` on a clean clone of commit 53f7070 (SIGNOFF OPEN: every miss is a pending row). The OTA and the boosted switch are simulated from their extracted layouts (the switch in both of its places), the phase generator, the sampling network and the bias from their schematics, and the control logic as transistors of its synthesized netlist in the `mode`, `startup` and supply testbenches. The worst of the seven corners is given: the five of the specification, fs_hot (the fs process with resistors and capacitors high at 1.62 V and 105 C) and ff_rc_high (the ff process at the same ends). The figures are for a 50 % duty cycle with `vin` settled by the rising `clk` edge that starts the track, the timing of every judged sample in the testbenches. A shorter track leaves part of the previous sample in the next. `doc/datasheet.rst` gives every row at every corner from the same run.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -56,7 +56,7 @@ The figures below come from the `signoff run signoff/ibahold.toml` inside one `.
 | settle_fast_fs_hot, both supply ends | at most 0.5 mV | 0.060 mV | fs_hot, 1.62 V | met |
 | settle_fast_margin | at most 0.35 mV | 0.060 mV | fs_hot | met |
 | settle_fast_mismatch, ten samples at fs_hot and at ff_rc_high | at most 0.5 mV at every sample | 0.508 mV (19 of 20 samples met, 0.383 mV the worst at ff_rc_high) | fs_hot, sample 3 | unmet, pending |
-| settle_slow, 400 ns into hold | at most 0.5 mV | 0.396 mV | fs_hot | met |
+| settle_slow, 400 ns into hold | at most 0.5 mV | 0.396 mV | fs_hot | met at nominal devices. Under mismatch a rising full-scale step fails 0.5 mV at 400 ns for some samples at fs_hot and ff_rc_high (the project runs settling under mismatch in fast mode only) |
 | pm_hold_fast | at least 55 deg | 71.0 deg | ff_hot | met |
 | pm_hold_slow | at least 55 deg | 69.1 deg | fs_hot | met |
 | pm_track_fast | at least 45 deg | 63.7 deg | ff_hot | met |
@@ -78,6 +78,8 @@ The figures below come from the `signoff run signoff/ibahold.toml` inside one `.
 | ctrl_setup_slack, ctrl_hold_slack, ctrl_route | at least 0 ns, 0 | 9.377 ns, 0.202 ns, 0 | the flow's slow and fast corners | met |
 | noise_estimate_slow, noise_slow (model), 105 C | at most 120 uV | 115.8 uV (108.1 at tt, 101.5 at ss_hot) | ff_hot | met |
 | noise_estimate_fast, noise_fast (model), 105 C | at most 120 uV | 131.7 uV (122.8 at tt, 114.9 at ss_hot) | ff_hot | unmet, pending |
+
+When `ready` rises the vcm filter is restored and the second diode on M8's gate is released, and the held value moves. In slow mode at fs_hot the released samples keep moving over the first samples after `ready` rises, by several times the step that they take at tt, although each settles within 0.5 mV in its own hold. Rows mode and mode_ready judge the released samples after a change to fast mode, and no testbench judges the first slow-mode samples after `ready` rises.
 
 The supply rows are met with little room: the design aims at 0.68 and 0.152 mA and reads 0.688 and 0.159 mA, because M8 carries what settling under mismatch needs (design notes, output stage slew, settling under mismatch and slow-mode noise). `signoff/pending` says so.
 
