@@ -85,7 +85,7 @@ The supply rows are met with little room: the design aims at 0.68 and 0.152 mA a
 
 `signoff run signoff/ota.toml` and `signoff run signoff/bootswitch.toml` passed DRC and LVS on the drawn blocks in the same CI run (SIGNOFF PASS), each with one row of its own; the OTA's configuration runs the seven corners too. The planted faults were all caught in the same run: `fault_circuit` (bias mode input tied low, fails `settle_fast`), `fault_layout` (a mis-wired device in the layout script, fails LVS of the switch), `fault_circuit_model` (the OTA's inputs swapped in the analog core, fails `model_fast`), `fault_circuit_phase` (the auto-zero switch on p1 instead of p1e in the analog core, which no block testbench of the model sees, fails `model_fast`) and `fault_logic` (`ready` without its pending-change term, fails `ctrl_bench`). `signoff/pending` lists every open row with its reason.
 
-CI took 3253 s of wall time and 22390 s of user CPU time on 8 cores in that run, over the 45 minutes that CI aims at, and `.ci/run` prints both at its end. `make bench-time` prints the seconds a corner of each testbench from the run folders of the last `signoff run`. In that run `mode` took 711 to 819 s a corner, `function` 374 to 443 s, `model_slow` 234 to 288 s, `startup` 263 to 345 s and `model_fast` 163 to 217 s, 2.3 to 2.7 times their figures in the CI run on b1cdb23 (1153 s wall, 7385 s user), and the 20 mismatch samples of `settle_fast` 38 to 56 s each. The seventh corner adds one run of every testbench and the mismatch samples about 15 core-minutes; the rest of the rise was not traced, as the old commit was not run beside it on this machine, whose speed may differ by 2.4 times from the one that ran b1cdb23. `signoff/pending` lists the missed aim. The testbenches in which the logic acts solve with KLU and run their reset count at 20 MS/s (see the design notes, run time of the testbenches in which the logic acts).
+CI took 3253 s of wall time and 22390 s of user CPU time on 8 cores in that run, over the 45 minutes that CI aims at, and `.ci/run` prints both at its end. `make bench-time` prints the seconds a corner of each testbench from the run folders of the last `signoff run`. In that run `mode` took 711 to 819 s a corner, `function` 374 to 443 s, `model_slow` 234 to 288 s, `startup` 263 to 345 s and `model_fast` 163 to 217 s, 2.3 to 2.7 times their figures in the CI run on b1cdb23 (1153 s wall, 7385 s user), and the 20 mismatch samples of `settle_fast` 38 to 56 s each. The seventh corner adds one run of every testbench and the mismatch samples about 15 core-minutes; the rest of the rise was not traced, as the old commit was not run beside it on this machine, whose speed may differ by 2.4 times from the one that ran b1cdb23. The clean-clone `.ci/run` on 48c6db4, the same circuit with documents changed, gave every figure of the table again and took 1874 s of wall time and 12385 s of user CPU time on 8 cores of another machine, inside the aim (`mode` 274 to 395 s a corner, `function` 219 to 248 s). `signoff/pending` lists the missed aim. The testbenches in which the logic acts solve with KLU and run their reset count at 20 MS/s (see the design notes, run time of the testbenches in which the logic acts).
 
 ## Pins
 
