@@ -61,7 +61,7 @@ Timing
    * - Duty cycle
      - 50 % (track 100 ns at 5 MS/s, 500 ns at 1 MS/s), with ``vin`` settled by the rising ``clk`` edge that starts the track
    * - Output settled to 0.5 mV
-     - 80 ns after the ``clk`` fall at 5 MS/s, 400 ns at 1 MS/s, for nominal devices. Under mismatch it fails for some samples on a rising full-scale step in slow mode at fs_hot and ff_rc_high, and for one of the twenty samples of row settle_fast_mismatch in fast mode at fs_hot
+     - 80 ns after the ``clk`` fall at 5 MS/s, 400 ns at 1 MS/s, for nominal devices. Under mismatch it fails for some samples on a rising full-scale step in slow mode at fs_hot and ff_rc_high, and for one of the twenty samples of row settle_fast_mismatch in fast mode at fs_hot (the run of the Characteristics table)
    * - Non-overlap of the sampling and output switches
      - 0.5 to 3 ns
    * - Mode register update
